@@ -8,10 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rtl
 
 include rtl/rtl.mk
+include layout/layout.mk
 
-# typical-corner channel
+# typical-corner channel, following the bench's log as it runs
+CHANNEL_OUT := build/channel
 channel: all
-	$(SIGNOFF) sim signoff/lowdex.toml channel --corner typical
+	@echo "channel: whole macro with its decoder at the typical corner, four runs side by side (about 2 minutes)"
+	@$(SIGNOFF) sim signoff/lowdex.toml channel --corner typical --at vcm=0.6 --out $(CHANNEL_OUT) & sim=$$!; \
+	  tail --pid=$$sim -n +1 -F $(CHANNEL_OUT)/spec/channel/typical/command.log 2>/dev/null | sed -u 's/^/  /' & \
+	  wait $$sim
 
 # measurement and trim code
 unit:
@@ -30,19 +35,19 @@ test: unit signoff
 clean:
 	rm -rf build
 
-# datasheet plot from the sweep records
+# datasheet plot from the last signoff run's sweep logs
 .PHONY: plots
 plots:
-	$(PYTHON) scripts/plot_law.py doc/law.png
+	$(PYTHON) scripts/plot_law.py doc/law.png build/signoff/lowdex
 
-# long transistor records, kept in doc/records (hours of CPU)
-RECORD_BENCHES ?= sweep trims settle trim
+# long transistor records, kept in doc/records (hours of CPU); trim and drift are typical only
+RECORD_BENCHES ?= options trim drift
 RECORD_CORNERS ?= typical slow_cold fast_hot
 .PHONY: records
 records: all
 	@mkdir -p doc/records
 	@for bench in $(RECORD_BENCHES); do for corner in $(RECORD_CORNERS); do \
-	  if [ $$bench = trim ] && [ $$corner != typical ]; then continue; fi; \
+	  if [ $$bench != options ] && [ $$corner != typical ]; then continue; fi; \
 	  echo "== record $$bench at $$corner"; \
 	  $(MAKE) --no-print-directory record BENCH=$$bench CORNER=$$corner; \
 	done; done
@@ -56,3 +61,17 @@ record:
 	  cat $$out/spec/$(BENCH)/*/command.log $$out/spec/$(BENCH)/*/post.log 2>/dev/null | grep -E "^[a-z_0-9]+ = " || true; \
 	} > doc/records/$(BENCH).$(CORNER).txt; \
 	tail -n 4 doc/records/$(BENCH).$(CORNER).txt
+
+# each block's shortest bench at the crossings of the ranges, run once (records/crossings.toml)
+CROSSING_BENCHES ?= stage opamp_loop offset_loop startup noise supply range
+CROSSING_CORNERS ?= fast_hot_low_vdd slow_cold_high_vdd slow_fast_passives fast_slow_passives
+CROSSING_JOBS ?= 3
+.PHONY: crossings
+crossings: rtl
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== crossing $$bench at $$corner"; \
+	  $(SIGNOFF) sim records/crossings.toml $$bench --corner $$corner -j $(CROSSING_JOBS) \
+	    --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.txt 2>&1 || status=1; \
+	  grep -E "^(row |$$bench )" build/crossings/$${bench}_$$corner.txt | sed 's/^/  /'; \
+	done; done; exit $$status

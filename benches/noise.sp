@@ -18,14 +18,13 @@ vicpt2 icpt2 0 0
 vicpt1 icpt1 0 0
 vicpt0 icpt0 0 0
 
-* differential source, 1 kOhm and 1 nF a leg; the split is noiseless so the source resistors carry the source noise
+* differential source at 0.6 V common mode, 1 kOhm a leg; the split is noiseless so the source resistors carry the source noise
+vcommon common 0 0.6
 vsignal signal 0 dc 0 ac 1
-esplitp sourcep 0 signal 0 0.5
-esplitn sourcen 0 signal 0 -0.5
-rsourcep sourcep couplep 1k
-rsourcen sourcen couplen 1k
-ccouplep couplep inp 1n
-ccouplen couplen inn 1n
+esplitp sourcep common signal 0 0.5
+esplitn sourcen common signal 0 -0.5
+rsourcep sourcep inp 1k
+rsourcen sourcen inn 1k
 
 * macro and pin load
 xdut vdd 0 inp inn ibias en slope3 slope2 slope1 slope0 icpt4 icpt3 icpt2 icpt1 icpt0 rssi lowdex

@@ -14,16 +14,19 @@ ibr vdd vbr 0.85u
 xmbr vbr vbr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vsum vdd isum 0.3
 igm igm vss 2u
+ibias vdd ibias 10u
+xmbias ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u
 
-* quiet source, 1 kOhm a leg through 1 nF
-rsp inp_s vss 1k
-rsn inn_s vss 1k
-ccp inp_s inp 1n
-ccn inn_s inn 1n
+* quiet source at 0.6 V through 1 kOhm a leg, into the coupling caps of lowdex_core
+vcommon common vss 0.6
+rsp common pinp 1k
+rsn common pinn 1k
+xcinp pinp inp cap_cmim w=141.4u l=141.4u
+xcinn pinn inn cap_cmim w=141.4u l=141.4u
 
 * cascade and offset loop
 xcas vdd vss inp inn vbn vbr isum s1p s1n s6p s6n cascade
-xoff vdd vss senp senn s1p s1n igm offset_gm
+xoff vdd vss senp senn s1p s1n igm vdd ibias offset_gm
 
 * The loop is broken at the integrator input, differentially, with voltage and current injection.
 vinjp senp s6p dc 0 ac 0.5

@@ -7,8 +7,8 @@ vss vss 0 0
 vref vref 0 0.35
 iamp iamp 0 5u
 isum isum 0 2u
-ifix vdd vg 2.2u
-iptat vg 0 0.44u
+ifix vdd vg 1.97u
+iptat vg 0 0.18u
 
 * op-amp, sum mirror and the feedback of the top cell
 xop vdd vss vref vg out iamp opamp

@@ -18,16 +18,14 @@ vicpt2 icpt2 0 0
 vicpt1 icpt1 0 0
 vicpt0 icpt0 0 0
 
-* 2 MHz source, 1 kOhm and 1 nF a leg
+* 2 MHz source at 0.6 V common mode, 1 kOhm a leg
 vamplitude envelope 0 pwl(0 0
 + 25.000u 0 25.010u 2.000000e-01
 + 51.000u 2.000000e-01)
-bsourcep sourcep 0 v=0.5*v(envelope)*sin(2*pi*2e6*time)
-bsourcen sourcen 0 v=-0.5*v(envelope)*sin(2*pi*2e6*time)
-rsourcep sourcep couplep 1k
-rsourcen sourcen couplen 1k
-ccouplep couplep inp 1n
-ccouplen couplen inn 1n
+bsourcep sourcep 0 v=0.6+0.5*v(envelope)*sin(2*pi*2e6*time)
+bsourcen sourcen 0 v=0.6-0.5*v(envelope)*sin(2*pi*2e6*time)
+rsourcep sourcep inp 1k
+rsourcen sourcen inn 1k
 
 * macro and pin load
 xdut vdd 0 inp inn ibias en slope3 slope2 slope1 slope0 icpt4 icpt3 icpt2 icpt1 icpt0 rssi lowdex

@@ -1,47 +1,105 @@
-"""Direction of both trim codes"""
+"""Direction of both trim codes, from the pins"""
 
 import concurrent.futures
+import os
 import sys
 
-from benches.chip import MID_INTERCEPT, MID_SLOPE, Channel
+from benches.chip import MID_INTERCEPT, MID_SLOPE, WORKERS, Channel, bench_options, bits
 from measure.law import reversals
 from trim import CAL_LEVELS_DBFS, line_through
 
-LEVEL_HOLD_S = 15e-6
-WORKERS = 4
+LEVEL_HOLD_S = 10e-6
+TAP_LEVEL_DBFS = -30.0
+TAP_SETTLE_S = 25e-6
+TAP_HOLD_S = 2e-6
+TAP_READ_S = 1e-6
+EDGE_S = 10e-9
 
 
-def slope_direction(channel):
-    """Slope at every code from short two-level runs."""
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        runs = [pool.submit(channel.levels, f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S)
-                for code in range(16)]
-        readings = [run.result() for run in runs]
-    slopes = []
-    for code, volts in enumerate(readings):
-        slope, _ = line_through(dict(zip(CAL_LEVELS_DBFS, volts)))
-        slopes.append(slope)
-        print(f"reading_m50_code{code}_v = {volts[0]:.6f}")
-        print(f"slope_code{code}_mv_db = {slope * 1e3:.4f}")
-    print(f"slope_reversals = {reversals(slopes)}")
+def stepped_pins(codes, start, hold, vdd, slope_code=MID_SLOPE):
+    """Pin sources that hold the slope code and step the intercept pins through codes, one every hold after start."""
+    lines = [f"v{name} {name} 0 {value * vdd}" for name, value in bits(slope_code, 4, "slope")]
+    for bit in range(4, -1, -1):
+        level = (codes[0] >> bit) & 1
+        points = [f"0 {level * vdd}"]
+        for index, code in enumerate(codes[1:], 1):
+            new = (code >> bit) & 1
+            if new != level:
+                edge = start + index * hold
+                points += [f"{edge:.9e} {level * vdd}", f"{edge + EDGE_S:.9e} {new * vdd}"]
+                level = new
+        lines.append(f"vicpt{bit} icpt{bit} 0 pwl({' '.join(points)})")
+    return lines
 
 
-def tap_direction(channel):
-    """Output at every tap from operating points."""
-    outputs = channel.operating_points("taps", list(range(32)), MID_SLOPE)
+def tap_direction(channel, vdd):
+    """Output at every intercept code at one input level, the codes stepped at the pins in one transient."""
+    codes = list(range(32))
+    stop = TAP_SETTLE_S + len(codes) * TAP_HOLD_S
+    measures = {}
+    for index in range(len(codes)):
+        end = TAP_SETTLE_S + (index + 1) * TAP_HOLD_S
+        measures[f"code{index}"] = f"avg v(rssi) from={end - TAP_READ_S:.9e} to={end:.9e}"
+    pins = stepped_pins(codes, TAP_SETTLE_S, TAP_HOLD_S, vdd)
+    values = channel.transient("taps", [(0.0, TAP_LEVEL_DBFS)], stop, measures, code_pins=pins)
+    return [values[f"code{index}"] for index in range(len(codes))]
+
+
+def slope_from_pins(channel):
+    """Rectifier tail bias vbr, which follows the slope DAC current, at every slope code set at the pins."""
+    return channel.slope_points("slope_dac", list(range(16)), MID_INTERCEPT)
+
+
+def slope_from_levels(channel, code):
+    """Slope between the two calibration levels after a short hold at each.
+
+    The output is still short of its settled value after 10 us, so these slopes read low, but every
+    code sees the same dynamics and they serve the direction only.
+    """
+    volts = channel.levels_each(f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S)
+    slope, _ = line_through(dict(zip(CAL_LEVELS_DBFS, volts)))
+    return volts, slope
+
+
+def main(mode):
+    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
+    pins = Channel(options=bench_options())
+    core = Channel(core=True, options=bench_options())
+
+    # start the two decoder runs, then the slope levels behind them
+    print(f"stepping 32 intercept codes at {TAP_LEVEL_DBFS:g} dBFS and 16 slope codes from operating points, through the decoder"
+          + ("" if mode == "pins" else f", and 16 slope codes at {CAL_LEVELS_DBFS[0]:g} and {CAL_LEVELS_DBFS[1]:g} dBFS on the core"),
+          flush=True)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS + 2) as pool:
+        taps = pool.submit(tap_direction, pins, vdd)
+        dac = pool.submit(slope_from_pins, pins)
+        levels = [pool.submit(slope_from_levels, core, code) for code in range(16)] if mode != "pins" else []
+        outputs, tails, slopes = taps.result(), dac.result(), [job.result() for job in levels]
+
+    # intercept codes through the decoder
     for code, value in enumerate(outputs):
-        print(f"output_tap{code}_v = {value:.6f}")
+        print(f"output_code{code}_v = {value:.6f}")
     steps = [(upper - lower) * 1e3 for lower, upper in zip(outputs, outputs[1:])]
     print(f"smallest_tap_step_mv = {min(steps):.4f}")
     print(f"largest_tap_step_mv = {max(steps):.4f}")
     print(f"intercept_reversals = {reversals(outputs)}")
 
+    # slope codes through the decoder
+    for code, value in enumerate(tails):
+        print(f"vbr_code{code}_v = {value:.6f}")
+    print(f"slope_reversals = {reversals(tails)}")
 
-def main(mode):
-    channel = Channel()
-    tap_direction(channel)
-    if mode != "taps":
-        slope_direction(channel)
+    # slope codes on the core
+    if mode == "pins":
+        print("slope codes on the core not run: decoder runs only")
+    for code, (volts, slope) in enumerate(slopes):
+        print(f"reading_m50_code{code}_v = {volts[0]:.6f}")
+        print(f"slope_code{code}_mv_db = {slope * 1e3:.4f}")
+    if slopes:
+        print(f"slope_reversals = {reversals([slope for _, slope in slopes])}")
+
+    print(f"ngspice_runs = {pins.runs + core.runs}")
+    print(f"cpu_s = {pins.cpu_seconds + core.cpu_seconds:.1f}", flush=True)
 
 
 if __name__ == "__main__":

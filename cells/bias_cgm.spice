@@ -22,7 +22,7 @@ xp3 vbn vp vdd vdd sg13_lv_pmos w=16u l=4u as=4.8p ad=4.8p ps=32.6u pd=32.6u $ t
 xn3 vbn vbn vss vss sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ one stage unit
 
 * sink ptat current from vg
-xp4 vt vp vdd vdd sg13_lv_pmos w=1.14u l=4u as=0.34p ad=0.34p ps=2.9u pd=2.9u $ 0.44 uA
+xp4 vt vp vdd vdd sg13_lv_pmos w=0.46u l=4u as=0.14p ad=0.14p ps=1.5u pd=1.5u $ 0.18 uA at 27 C, sized from held-code runs at slow_cold and fast_hot
 xn4 vt vt vss vss sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ long for matching with xn5
 xn5 iptat vt vss vss sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drain near 0.35 V like xn4
 

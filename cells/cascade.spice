@@ -5,9 +5,9 @@
 xrhead vdd vtop vss rppd w=4u l=27u $ about 1.8 kOhm, stage outputs 0.45 V below vdd at 27 C so that the rectifier gates keep their margin at slow_cold
 
 * input bias from a replica of the stage output level
-xrcm vtop vcm vss rppd w=1u l=29u $ shorter than a stage load by the drop that the input rectifier adds across the bias resistors
+xrcm vtop vcm vss rppd w=1u l=49.6u $ a stage load at half a stage 2 tail, so S1 sits at the common mode of a stage output
 xmcm vcm vbn vss vss sg13_lv_nmos w=2u l=2u m=2 ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two stage units, 10 uA, half a stage 2 tail
-xrbp vcm inp vss rppd w=0.5u l=100u $ about 50 kOhm, input corner near 3 kHz with 1 nF coupling
+xrbp vcm inp vss rppd w=0.5u l=100u $ about 50 kOhm, sets the input high-pass with the coupling caps in lowdex_core
 xrbn vcm inn vss rppd w=0.5u l=100u $ about 50 kOhm
 
 * limiting stages
@@ -19,7 +19,7 @@ xs5 vtop vss s4p s4n s5p s5n vbn lim_stage
 xs6 vtop vss s5p s5n s6p s6n vbn lim_stage
 
 * rectifiers on the input and every stage output
-xr0 vss inp inn isum vbr rectifier_in
+xr0 vss inp inn isum vbr vdd rectifier_in
 xr1 vss s1p s1n isum vbr rectifier
 xr2 vss s2p s2n isum vbr rectifier
 xr3 vss s3p s3n isum vbr rectifier

@@ -25,9 +25,16 @@ xstr vss istr
 + tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 + vref icpt_string
 
+* couple the input
+* The bottom plates face the pins, so their load falls on the source and not on S1.
+xcinp cinp inp cap_cmim w=141.4u l=141.4u $ 30 pF into the 50 kOhm input bias, high-pass near 110 kHz and 1.5 us to settle after en
+xcinn cinn inn cap_cmim w=141.4u l=141.4u $ matches xcinp
+cw_inp inp vss 0.4p $ bottom plate and pin wiring
+cw_inn inn vss 0.4p $ bottom plate and pin wiring
+
 * signal path
-xcas vdd vss inp inn vbn vbr isum s1p s1n s6p s6n cascade
-xoff vdd vss s6p s6n s1p s1n igm offset_gm
+xcas vdd vss cinp cinn vbn vbr isum s1p s1n s6p s6n cascade
+xoff vdd vss s6p s6n s1p s1n igm en ibias offset_gm
 xsum vdd vss isum vg sum_mirror
 
 * output

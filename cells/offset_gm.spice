@@ -1,12 +1,11 @@
 * Offset integrator and injection
-.subckt offset_gm vdd vss senp senn injp injn igm
+.subckt offset_gm vdd vss senp senn injp injn igm en ibias
 
-* From the S1 injection current to the S6 output the cascade gives about 6 MOhm, so a
-* crossover near 80 kHz needs Gm_sense x Gm_inject / C of only about 0.08 S/s. The injection
-* Gm must stay near 2 uS to cover the cascade offset (an estimated 1.5 uA at 3 sigma) within a
-* few hundred mV of vint. The gain is therefore taken down ahead of the capacitor, by a
-* degenerated sense pair and a 16:1 current division. Every divider output drain is held at
-* its diode's level, because a drain error there appears as offset at S6.
+* From the S1 injection current to the S6 output the cascade gives about 8 MOhm. The injection
+* pair steers up to 3 uA a side into S1, against a cascade offset of about 0.4 uA at one sigma.
+* Its gates sit at vbal, 0.55 to 0.67 V over the corners, between the tail headroom at slow_cold
+* and the S1 drains at fast_hot, and the self-cascode divider lets vint move there freely. A
+* divider error appears as offset at S6, scaled by the sense degeneration.
 
 * bias from the igm sink
 xmb1 igm igm vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two 1 uA units take the 2 uA from igm
@@ -17,41 +16,57 @@ xmnb nb nb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 * sense pair
 xms1 d1 senp s1 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm about 25 uS at 1 uA, small beside the degeneration
 xms2 d2 senn s2 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xms1
-xrs s1 s2 vss rppd w=0.5u l=97u b=3 $ 200 kOhm, pair Gm about 3.6 uS, linear over about 0.27 V differential
+xrs s1 s2 vss rppd w=0.5u l=195u b=3 $ 400 kOhm, pair Gm about 2 uS, linear over about 0.5 V differential
 xmt1 s1 nb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA unit
 xmt2 s2 nb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA unit
 
-* divide by 16
-xmd1 d1 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 16 units against one output unit
-xmd2 d2 d2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmd1
-xmo1 vint d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sources i1/16, drain held at the diode level by the loop through vri
-xmo2 o2 d2 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ i2/16
-xmc2 e2 vcp o2 o2 sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit cascode from the reference stack, holds o2 at the diode level
+* divide by 16 in PMOS self-cascodes
+xmd1b a1 d1 vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 16 units against one output unit, moderate inversion for matching
+xmd1t d1 d1 a1 vdd sg13_lv_pmos w=4u l=4u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 16x the bottom W/L
+xmd2b a2 d2 vdd vdd sg13_lv_pmos w=1u l=16u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmd1b
+xmd2t d2 d2 a2 vdd sg13_lv_pmos w=4u l=4u ng=1 m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmd1t
+xmo1b b1 d1 vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sources i1/16
+xmo1t vint d1 b1 vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds b1 at the a1 level wherever vint sits
+xmo2b b2 d2 vdd vdd sg13_lv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sources i2/16
+xmo2t e2 d2 b2 vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xmo1t
 
 * subtract at vint
-xmn3 f3 e2 vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long bottom device at 60 nA
-xmn3c e2 e2 f3 vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ self-cascode, 16x the bottom W/L
-xmn4 f4 e2 vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmn3
-xmn4c vint e2 f4 vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ shields xmn4 from vint, 0.6 V above e2
+* The gate area on e2 sets the loop's second pole, so it is kept to 40 um2 for 60 degrees of margin
+* where the stage gain is highest (ss at 1.32 V and -20 C).
+xmn3 f3 e2 vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bottom device at 60 nA, moderate inversion for matching
+xmn3c e2 e2 f3 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ self-cascode, 16x the bottom W/L
+xmn4 f4 e2 vss vss sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xmn3
+xmn4c vint e2 f4 vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ shields xmn4 from vint
 
 * integrating capacitor
-xci vint vss cap_cmim w=62u l=62u $ 5.8 pF, crossover near 80 kHz
-
-* reference stack at the divider density
-xmv1 vri vri vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vri at the d1 and d2 level
-xmv2 vcp vcp vri vri sg13_lv_pmos w=2u l=4u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ second drop for the xmc2 gate, own well like xmc2
-xmvt vcp nb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA, the sense branch current
+xci vint vss cap_cmim w=126.5u l=126.5u $ 24 pF, crossover near 90 kHz
 
 * injection pair
-xmi1 injp vint t1 vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sinks more from injp as vint rises
-xmi2 injn vri t2 vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xmi1
-xri t1 t2 vss rppd w=0.5u l=195u b=3 $ 400 kOhm, Gm about 2.1 uS, 1 uA a side shifts S1 by about 6 mV
-xmti1 t1 nb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA unit
-xmti2 t2 nb vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA unit
+xmi1 injp vint t1 vss sg13_lv_nmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ sinks more from injp as vint rises, weak inversion at 3 uA
+xmi2 injn vbal t2 vss sg13_lv_nmos w=12u l=2u ng=3 as=2.72p ad=2.72p ps=17.4u pd=17.4u $ matches xmi1
+xri1 t1 tc vss rppd w=0.5u l=48.5u $ 25 kOhm, half of the 50 kOhm degeneration, Gm about 13 uS
+xri2 t2 tc vss rppd w=0.5u l=48.5u $ matches xri1
+xmti tc nb vss vss sg13_lv_nmos w=2u l=4u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ six 1 uA units in one tail, whose noise then reaches S1 in common mode only
+
+* set the balance level from the bench current
+* The reference runs whether en is high or not, because the bench-current diode is always biased,
+* and vint is tied to it while en is low so that the loop starts at balance when en rises.
+xmk kp ibias vss vss sg13_lv_nmos w=0.8u l=4u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ 1 uA, a tenth of the 8u/4u bench diode
+xmkp kp kp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA unit
+xmkq vbal kp vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA into the replica
+xmir vbal vbal tr vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one finger of xmi2 at a third of its current, the same density
+xrir tr vss vss rppd w=0.5u l=169u b=3 $ 350 kOhm, 0.35 V of tail headroom under the replica
+xcbal vbal vss cap_cmim w=63u l=63u $ 6 pF, filters the noise of xrir above about 70 kHz, since vbal drives an injection gate
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum logic
+* Both halves of the gate are needed, because vbal sits near mid-supply, where either device alone
+* is below threshold at slow_cold and gmin and leakage then pull vint to a rail.
+xshp vint en vbal vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ on while en is low
+xshn vint enb vbal vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ on while en is low
 
 * wiring
 cwint vint vss 5f
-cwri vri vss 5f
+cwbal vbal vss 5f
 cwnb nb vss 8f
 cwd d1 vss 3f
 cwd2 d2 vss 3f

@@ -19,7 +19,7 @@ xgm igm gn vss vss sg13_lv_nmos w=2u l=5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 2 uA
 xnp gp gn vss vss sg13_lv_nmos w=4u l=4.3u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u $ two units, longer than the diode to offset its higher drain voltage
 xpd gp gp vdd vdd sg13_lv_pmos w=18u l=8u ng=9 as=5.4p ad=5.4p ps=41.4u pd=41.4u $ nine units take 5 uA, long for output resistance
 xstr istr gp vdd vdd sg13_lv_pmos w=36u l=8u ng=18 as=10.8p ad=10.8p ps=82.8u pd=82.8u $ 18 units give 10 uA
-xfix ifix gp vdd vdd sg13_lv_pmos w=8u l=8u ng=4 as=2.4p ad=2.4p ps=18.4u pd=18.4u $ 4 units give 2.22 uA
+xfix ifix gp vdd vdd sg13_lv_pmos w=7.06u l=8u ng=4 as=2.1p ad=2.1p ps=16.5u pd=16.5u $ 1.97 uA, lowered with Iptat so that the tap stays mid-range at 27 C
 xoffp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
 
 * scale the rectifier unit with the slope code

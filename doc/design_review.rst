@@ -21,8 +21,7 @@ checked here by the shortest simulation that shows them, where a part existed to
        step moves the output by 2 to 10 dB, beyond the intercept range.
      - Breaks intercept rows and monotonic
      - Irep comes from a replica rectifier with tied inputs on the same DAC, subtracted at isum.
-     - trims prints the -50 dBFS reading at each slope code; sweep at every corner (both in
-       records/lowdex.toml)
+     - trims prints the -50 dBFS reading at each slope code; sweep at every corner (both in CI)
    * - R2
      - A pedestal that only cancels the zero-signal current leaves -60 dBFS at about 0.53 V, and
        0 dBFS would need about 1.1 V.
@@ -35,7 +34,7 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Breaks conformance at slow_cold
      - R0 is sized to saturate above +3 dBFS at -20 C. The fallback is a top section on a 10 dB
        capacitive divider.
-     - sweep prints every reading, its top and bottom three among them (records/lowdex.toml)
+     - sweep prints every reading, its top and bottom three among them (CI, every corner)
    * - R4
      - 10 dB a stage at 100 mVpk a side needs gm/Id of 31.6, which weak inversion can't give, so the
        bottom of the law droops about 1.9 dB.
@@ -55,7 +54,8 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Breaks intercept and intercept_trim
      - Vref and Rf Ifix both follow the rppd sheet; pedestal subtracted ahead of the mirrors; K about
        4, small rectifier devices of 25 um2 or more, mirror output drain matched to its diode.
-     - trim and sweep print both codes and the untrimmed slope and intercept (records/lowdex.toml)
+     - sweep prints both codes and the untrimmed slope and intercept at every corner in CI; the
+       trim record prints them for each seed
    * - R7
      - PTAT tails shrink the head drop at -20 C, so the rectifier gates reach about 0.89 V against
        drains near 0.55 V at slow_cold.
@@ -74,7 +74,7 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Measuring the tap direction by transient at 32 codes makes trims the longest run.
      - Degrades CI time
      - Tap direction from operating points; slope direction from short two-level runs.
-     - trims in CI (taps); CI wall time under ci_time in signoff/pending
+     - trims in CI, taps stepped at the pins in one transient; CI wall time in the README
    * - R10
      - The start-up row divides the bias current 5 us after the ramp by its settled value from the
        same run. A bias that never starts reads leakage twice, a ratio near 1.0, and passes.
@@ -88,16 +88,14 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Hides slow settling
      - The settle bench steps 20 dB up and back down, holds each level 200 us and reads the final
        value from the last 5 us.
-     - settle in records/lowdex.toml (row settling, pending until it runs in CI; 8.4 to 12.4 us
-       recorded); tests/test_settle.py
+     - settle in CI at every corner (row settling); tests/test_settle.py
    * - R12
      - The trim bench printed the two-point residual, which stays near half a tap whatever the shape
        of the law, so a seed whose fitted line misses -80 dBFS by 1.3 dB looks trimmed.
      - Hides intercept_trim misses
-     - Open. The fix is to sweep the 21 levels after each seed's trim and judge the fitted line's
-       intercept. That costs about 7 CPU hours at transistor level, so the trim bench prints only
-       the two-point residual, under its own name, and the row stays pending.
-     - trim in records/lowdex.toml; signoff/pending row intercept_trim
+     - Each seed is trimmed, then swept over 21 levels with its codes held, and the fitted line's
+       intercept error is printed as the row's figure.
+     - trim in records/lowdex.toml (2 of 20 seeds run so far); signoff/pending row intercept_trim
    * - R13
      - A rectifier with one pair's gates swapped gives the same mean current over a symmetric sine, so
        span and the DC rows stay met and the planted fault goes unseen, while the pin carries about
@@ -107,3 +105,101 @@ checked here by the shortest simulation that shows them, where a part existed to
        which the planted fault is aimed at.
      - channel (row channel_ripple); planted fault tests/faults/rectifier_gates_swapped.patch, which
        left the span at 396 to 427 mV and raised the ripple to 27 to 44 mV in CI (schematic)
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists, records and waveforms, and CI was run on a clean
+clone. Findings R14 to R20 came from that reading, and R21 to R25 from a second reading of the
+changed plan. Each was taken into the plan and the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R14
+     - The law, settling and slope-direction rows were measured only by records that CI never
+       runs, so a change that breaks the law landed green. A 100 us whole-macro transient took
+       26 CPU minutes.
+     - Blocks every release
+     - Levels run as separate ngspice processes from the no-input operating point on a worker
+       pool, long runs simulate the core with the decoder's outputs driven, and each bench's
+       simulator options come from a comparison against the tight setting.
+     - sweep, settle and trims in signoff/lowdex.toml at every corner; doc/notes/sim_options.rst
+   * - R15
+     - ``make channel`` ran 10.7 minutes at one corner and printed nothing meanwhile.
+     - A new user gives up
+     - The channel bench runs only the levels its rows need, in parallel, and reports progress.
+     - README records the wall time of ``make channel``
+   * - R16
+     - Seeds 1, 8 and 10 of 20 read 16 to 19 dB low. R0's large devices drew their current through
+       the 50 kOhm input bias, and the offset loop could inject only about 6 mV at S1, so it railed.
+     - Breaks intercept_trim
+     - R0's large-device drains go to vdd, and the offset loop's range covers the cascade's own
+       offset at 4.5 sigma.
+     - range bench (project rows); per-seed trim record; offset_loop margin at every corner
+   * - R17
+     - At fast_hot the fitted intercept lay 2.17 dB low after a trim at 27 C, because Iptat was
+       sized from an estimate.
+     - Breaks intercept
+     - Iptat sized from runs with the codes held at -20 and 85 C.
+     - sweep at every corner; drift record (stretch row intercept_drift)
+   * - R18
+     - With -30 dBFS applied and en rising, the output came within 1 dB of final only 63 us after
+       en. The input common mode started at vdd behind 1 nF, and the offset integrator started
+       from its rail.
+     - Breaks per-packet use
+     - The input is coupled on chip, and the integrator is held near its operating level while en
+       is low.
+     - enable bench (project row)
+   * - R19
+     - The planted rectifier fault reran the 100 us channel bench at every corner, 9.4 of CI's
+       19.7 minutes.
+     - Degrades CI time
+     - channel_ripple has a short bench of its own, and the fault is aimed at it.
+     - ripple bench; CI wall time in the README
+   * - R20
+     - The trim record printed no intercept_error_db, so every sample of intercept_trim was void.
+     - Hides intercept_trim misses
+     - Each seed is trimmed, then swept over 21 levels with its codes held, and the fitted line's
+       intercept error is printed.
+     - trim record in records/lowdex.toml
+   * - R21
+     - An enable bench at one level with nominal devices, taking its final value from the tail of
+       the same run, hides a railed integrator's slow correction.
+     - Hides a slow enable
+     - Enable at -60 and -30 dBFS, with the final value from a run of the same level started from
+       the operating point.
+     - enable bench
+   * - R22
+     - Nominal devices give the offset loop nothing to correct, so no CI bench sees its range.
+     - intercept_trim can pass while parts fail
+     - A range bench takes operating points of the whole core under 50 mismatch samples at every
+       corner and holds the loop's correction inside its range.
+     - range bench (project rows)
+   * - R23
+     - The taps were scanned with no input, where the output lies below the op-amp's range, and
+       long runs that drive the decoder's outputs can't see a reversed bus in its netlist.
+     - False fail, or an unseen trim reversal
+     - Both code directions are taken from the pins through the decoder's netlist, the taps at an
+       input level that keeps the output in range.
+     - trims
+   * - R24
+     - The planned benches added up to about 270 CPU minutes, past CI's limit on a 2-core machine.
+     - CI does not land on a small machine
+     - CI held under 200 CPU minutes: drift as a record, short pre-step holds, parallel runs,
+       faults on short benches.
+     - CI's CPU total, printed by .ci/run and recorded in the README
+   * - R25
+     - A directly connected source sets S1's input common mode, which starves S1's tail at
+       slow_cold or eats R0's gate margin, and the 1 nF coupling of the first benches can't sit
+       on the same die.
+     - Breaks the receiver's use at slow_cold
+     - cap_cmim coupling on chip into the macro's own input bias. Every bench drives the pins
+       directly at 0.6 V common mode through 1 kOhm a leg.
+     - every bench; channel at both ends of the common-mode range at slow_cold and fast_hot

@@ -90,3 +90,20 @@ def reversals(values):
     if len(values) < 2 or not all(map(math.isfinite, values)):
         raise LawError(f"a code sweep needs two or more finite figures: {values!r}")
     return sum(1 for lower, upper in zip(values, values[1:]) if upper <= lower)
+
+
+def drift_per_c(intercepts):
+    """Fitted intercept drift over each span of neighbouring temperatures, in dB/C, and the steeper of them.
+
+    intercepts maps a temperature in C to the fitted intercept in dBFS at that temperature.
+    """
+    points = []
+    for temp, value in intercepts.items():
+        if value is None or not math.isfinite(float(value)) or not math.isfinite(float(temp)):
+            raise LawError(f"intercept at {temp!r} C is {value!r}")
+        points.append((float(temp), float(value)))
+    points.sort()
+    if len(points) < 2 or len({temp for temp, _ in points}) < len(points):
+        raise LawError(f"drift needs two or more distinct temperatures: {intercepts!r}")
+    spans = [((low, high), (upper - lower) / (high - low)) for (low, lower), (high, upper) in zip(points, points[1:])]
+    return spans, max((drift for _, drift in spans), key=abs)

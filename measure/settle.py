@@ -1,8 +1,6 @@
 """Settling after a level step"""
 
 import math
-import os
-import sys
 
 
 class SettleError(ValueError):
@@ -79,28 +77,22 @@ def steps(times, volts, plan, tolerance_db=1.0, final_window=5e-6):
     return results, volts_per_db
 
 
-def main(argv):
-    """Print the settling figures of the settle bench from its waveform and step plan."""
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    times, volts = read_columns(os.path.join(folder, argv[0]))
-    plan = []
-    for item in argv[1:]:
-        name, start, stop, before, after = item.split(":")
-        plan.append((name, float(start) * 1e-6, float(stop) * 1e-6, float(before), float(after)))
-    if not plan:
-        raise SettleError("no steps given")
-    results, volts_per_db = steps(times, volts, plan)
-    print(f"law_mv_db = {volts_per_db * 1e3:.4f}")
-    for name, time, final in results:
-        print(f"settle_{name}_us = {time * 1e6:.4f}")
-        print(f"final_{name}_v = {final:.6f}")
-    for name, time, final in results:
-        print(f"time_us = {time * 1e6:.4f}")
+def separate_runs(runs, tolerance_db=1.0, final_window=5e-6):
+    """Settling time of each run in runs, a list of (name, times, volts, start, stop, level before, level after) with levels in dBFS.
 
-
-if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (SettleError, OSError, ValueError) as error:
-        print(f"settle measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    Each run holds one step. One dB of output is taken from the final values of the runs: their spread over the spread of their levels.
+    """
+    finals = {}
+    for name, times, volts, start, stop, before, after in runs:
+        if after in finals:
+            raise SettleError(f"two runs end at {after:g} dBFS")
+        finals[after] = window_mean(times, volts, stop - final_window, stop)
+    levels = sorted(finals)
+    if len(levels) < 2 or finals[levels[-1]] <= finals[levels[0]]:
+        raise SettleError(f"the output does not rise with level: {finals}")
+    volts_per_db = (finals[levels[-1]] - finals[levels[0]]) / (levels[-1] - levels[0])
+    results = []
+    for name, times, volts, start, stop, before, after in runs:
+        time, final = settling_time(times, volts, start, stop, tolerance_db * volts_per_db, final_window)
+        results.append((name, time, final))
+    return results, volts_per_db

@@ -2,7 +2,9 @@
 
 import pytest
 
-from benches.chip import Channel, SimulationError, amplitude, bits
+import math
+
+from benches.chip import Channel, SimulationError, amplitude, bits, label, top_netlist
 
 
 def test_levels_in_volts():
@@ -39,6 +41,9 @@ class FakeChannel:
         self.transients.append((slope_code, intercept_code))
         return [0.001 * slope_code + 0.01 * (level + 80) + 0.003 * intercept_code for level in levels]
 
+    def levels_each(self, name, levels, slope_code, intercept_code, hold=None, conditions=None):
+        return self.levels(name, levels, slope_code, intercept_code, conditions)
+
     def output_at_rest(self, name, slope_code, intercept_code, conditions=None):
         self.rests.append((slope_code, intercept_code))
         return 0.05 + 0.003 * intercept_code
@@ -57,3 +62,102 @@ def test_tester_reads_a_tap_change_from_rest():
         assert moved[level] == pytest.approx(first[level] + 0.012)
     assert tester(5, 20) == pytest.approx({-50.0: 0.005 + 0.3 + 0.06, -10.0: 0.005 + 0.7 + 0.06})
     assert channel.transients == [(8, 16), (5, 20)]
+
+
+def test_level_labels():
+    assert label(-50.0) == "m50"
+    assert label(0.0) == "p0"
+    assert label(-4.5) == "m4.5"
+
+
+def test_cascade_written_in_unless_drawn():
+    schematic = top_netlist(".subckt lim_stage a b\n.ends\n")
+    assert ".subckt cascade " in schematic and ".include" not in schematic
+    drawn = top_netlist(".subckt cascade vdd vss inp inn vbn vbr isum s1p s1n s6p s6n\n.ends cascade\n")
+    assert ".subckt cascade " not in drawn and ".subckt lowdex_core " in drawn
+
+
+def pin_level(line, time):
+    """Value of a pwl pin source at time, by linear interpolation."""
+    words = line.split("pwl(")[1].rstrip(")").split()
+    points = [(float(words[index]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+# every intercept code read back from the pins halfway through its hold, most significant bit on icpt4
+def test_stepped_pins_count_up():
+    from benches.trims import stepped_pins
+
+    codes = list(range(32))
+    lines = stepped_pins(codes, 20e-6, 3e-6, 1.2, slope_code=8)
+    assert "vslope3 slope3 0 1.2" in lines and "vslope0 slope0 0 0.0" in lines
+    pins = {line.split()[0]: line for line in lines if line.startswith("vicpt")}
+    for index, code in enumerate(codes):
+        time = 20e-6 + (index + 0.5) * 3e-6
+        read = sum((pin_level(pins[f"vicpt{bit}"], time) > 0.6) << bit for bit in range(5))
+        assert read == code
+
+
+def test_stepped_pins_hold_the_first_code_before_start():
+    from benches.trims import stepped_pins
+
+    lines = stepped_pins([5, 6], 10e-6, 3e-6, 1.2)
+    pins = {line.split()[0]: line for line in lines if line.startswith("vicpt")}
+    assert sum((pin_level(pins[f"vicpt{bit}"], 5e-6) > 0.6) << bit for bit in range(5)) == 5
+    assert sum((pin_level(pins[f"vicpt{bit}"], 14e-6) > 0.6) << bit for bit in range(5)) == 6
+
+
+def integrals(peak, phase, offset=0.5, window=5e-6, steps=20000):
+    """Integrals of a 2 MHz ripple on an offset times a sine and a cosine at 2 MHz over window."""
+    omega = 2 * math.pi * 2e6
+    sine = cosine = 0.0
+    for index in range(steps):
+        time = (index + 0.5) * window / steps
+        value = offset + peak * math.sin(omega * time + phase)
+        sine += value * math.sin(omega * time) * window / steps
+        cosine += value * math.cos(omega * time) * window / steps
+    return sine, cosine
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, math.pi / 2])
+def test_ripple_of_a_known_sine(phase):
+    from benches.ripple import ripple_mv
+
+    assert ripple_mv(*integrals(0.003, phase)) == pytest.approx(3.0, rel=0.01)
+
+
+def test_no_ripple_on_a_flat_output():
+    from benches.ripple import ripple_mv
+
+    assert ripple_mv(*integrals(0.0, 0.0)) < 0.01
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, math.inf])
+def test_garbled_ripple_fails(bad):
+    from benches.ripple import ripple_mv
+
+    with pytest.raises(ValueError):
+        ripple_mv(bad, 0.0)
+
+
+# the threshold copy takes its biases by port name, so a reordered cell still gets them right
+def test_threshold_deck_biases():
+    from benches.channel import threshold_deck
+
+    rest = {"vdd": 1.2, "vbr": 0.41, "isum": 0.62, "cinp": 0.71, "cinn": 0.72, "s6p": 0.81, "s6n": 0.82}
+    lines = threshold_deck("header.spice", rest)
+    text = "\n".join(lines)
+    assert "vr0p r0p 0 0.710000" in lines and "vr0n r0n 0 0.720000" in lines
+    assert "vr6p r6p 0 0.810000" in lines and "vr6b r6b 0 0.410000" in lines
+    assert ".subckt replica_rectifier_in " in text and ".subckt replica_rectifier " in text
+    assert "@n.xr0.xmas.nsg13_lv_nmos[vth]" in text and "@n.xr6.xmbs.nsg13_lv_nmos[vth]" in text
+
+
+def test_threshold_deck_missing_bias_fails():
+    from benches.channel import threshold_deck
+
+    with pytest.raises(KeyError):
+        threshold_deck("header.spice", {"vdd": 1.2, "vbr": 0.41, "isum": 0.62})

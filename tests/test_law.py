@@ -104,3 +104,31 @@ def test_reversals(values, count):
 def test_reversals_garbled(values):
     with pytest.raises((LawError, TypeError)):
         reversals(values)
+
+
+# intercept moving 1.05 dB from -20 to 85 C is 0.01 dB/C; the steeper span wins in either order
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_known_answer(order):
+    from measure.law import drift_per_c
+
+    items = [(-20, -80.0), (27, -79.8), (85, -78.95)][::order]
+    spans, worst = drift_per_c(dict(items))
+    assert [span for span, _ in spans] == [(-20.0, 27.0), (27.0, 85.0)]
+    assert spans[0][1] == pytest.approx(0.2 / 47)
+    assert spans[1][1] == pytest.approx(0.85 / 58)
+    assert worst == pytest.approx(0.85 / 58)
+
+
+def test_drift_sign_follows_temperature():
+    from measure.law import drift_per_c
+
+    _, worst = drift_per_c({85: -81.05, -20: -80.0})
+    assert worst == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("intercepts", [{27: -80.0}, {27: -80.0, 85: math.nan}, {27: None, 85: -80.0}, {}])
+def test_drift_garbled_fails(intercepts):
+    from measure.law import drift_per_c
+
+    with pytest.raises((LawError, TypeError)):
+        drift_per_c(intercepts)

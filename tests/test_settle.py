@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from measure.settle import SettleError, read_columns, settling_time, steps, window_mean
+from measure.settle import SettleError, read_columns, separate_runs, settling_time, steps, window_mean
 
 
 def exponential(start_v, end_v, tau, t_step, stop, dt=10e-9, t0=0.0):
@@ -71,3 +71,37 @@ def test_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SettleError):
         read_columns(path)
+
+
+# up and down as two runs, each with its own hold before the step
+@pytest.mark.parametrize("order", [1, -1])
+def test_separate_runs(order):
+    up = exponential(0.5, 0.7, 2e-6, 20e-6, 220e-6)
+    down = exponential(0.7, 0.5, 6e-6, 20e-6, 220e-6)
+    runs = [("up", *up, 20e-6, 220e-6, -20.0, 0.0), ("down", *down, 20e-6, 220e-6, 0.0, -20.0)][::order]
+    results, volts_per_db = separate_runs(runs)
+    assert volts_per_db == pytest.approx(0.010, rel=1e-3)
+    found = {name: time for name, time, _ in results}
+    assert found["up"] == pytest.approx(2e-6 * math.log(0.2 / 0.010), rel=0.01)
+    assert found["down"] == pytest.approx(6e-6 * math.log(0.2 / 0.010), rel=0.01)
+
+
+# the levels given the wrong way round make the output fall with level
+def test_separate_runs_swapped_levels_fail():
+    up = exponential(0.5, 0.7, 2e-6, 20e-6, 220e-6)
+    down = exponential(0.7, 0.5, 6e-6, 20e-6, 220e-6)
+    with pytest.raises(SettleError):
+        separate_runs([("up", *up, 20e-6, 220e-6, 0.0, -20.0), ("down", *down, 20e-6, 220e-6, -20.0, 0.0)])
+
+
+def test_separate_runs_same_level_fails():
+    up = exponential(0.5, 0.7, 2e-6, 20e-6, 220e-6)
+    with pytest.raises(SettleError):
+        separate_runs([("up", *up, 20e-6, 220e-6, -20.0, 0.0), ("again", *up, 20e-6, 220e-6, -20.0, 0.0)])
+
+
+def test_separate_runs_short_waveform_fails():
+    up = exponential(0.5, 0.7, 2e-6, 20e-6, 120e-6)
+    down = exponential(0.7, 0.5, 6e-6, 20e-6, 220e-6)
+    with pytest.raises(SettleError):
+        separate_runs([("up", *up, 20e-6, 220e-6, -20.0, 0.0), ("down", *down, 20e-6, 220e-6, 0.0, -20.0)])

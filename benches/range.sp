@@ -1,4 +1,4 @@
-* Lowdex settling after 20 dB steps
+* Lowdex offset range at rest
 .param vdd=1.2
 .include ../cells/lowdex.spice
 
@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 ibench vdd ibias dc 10u
 venable en 0 {vdd}
 
-* decoder outputs for mid codes, slope 8 and tap 16; the decoder is static in this run, so the core is simulated without it
+* decoder outputs for mid codes, slope 8 and tap 16
+* The decoder is static here, so its outputs are driven as levels and its transistors left out.
 vtap0 tap0 0 0
 vtap1 tap1 0 0
 vtap2 tap2 0 0
@@ -46,14 +47,10 @@ vsl1 sl1 0 0
 vsl0 sl0 0 0
 vpd pd 0 0
 
-* 2 MHz source, 1 kOhm and 1 nF a leg; -20 dBFS for 40 us, 0 dBFS for 200 us, -20 dBFS for 200 us
-vamplitude envelope 0 pwl(0 2.000000e-02 40u 2.000000e-02 40.01u 2.000000e-01 240u 2.000000e-01 240.01u 2.000000e-02 441u 2.000000e-02)
-bsourcep sourcep 0 v=0.5*v(envelope)*sin(2*pi*2e6*time)
-bsourcen sourcen 0 v=-0.5*v(envelope)*sin(2*pi*2e6*time)
-rsourcep sourcep couplep 1k
-rsourcen sourcen couplen 1k
-ccouplep couplep inp 1n
-ccouplen couplen inn 1n
+* quiet source at 0.6 V common mode, 1 kOhm a leg
+vcommon common 0 0.6
+rsourcep common inp 1k
+rsourcen common inn 1k
 
 * analog core and pin load
 xdut vdd 0 inp inn ibias en
@@ -62,12 +59,24 @@ xdut vdd 0 inp inn ibias en
 rload rssi 0 100k
 cload rssi 0 2p
 
-.save v(rssi)
-.tran 10n 440u 0 10n
-
-* each level is held 200 us, so its final value is read well after any slow tail
 .control
-run
-wrdata rssi.txt v(rssi)
+op
+
+* share of the injection tails that the loop steers
+let left = @n.xdut.xoff.xmi1.nsg13_lv_nmos[ids]
+let right = @n.xdut.xoff.xmi2.nsg13_lv_nmos[ids]
+let share = (left - right)/(left + right)
+let tail_ua = (left + right)/2*1e6
+
+* offsets left at S1 and S6 and the integrator's swing from balance
+let s1_mv = (v(xdut.s1p) - v(xdut.s1n))*1000
+let s6_mv = (v(xdut.s6p) - v(xdut.s6n))*1000
+let vint_mv = (v(xdut.xoff.vint) - v(xdut.xoff.vbal))*1000
+echo "correction_share = $&share"
+echo "injection_tail_ua = $&tail_ua"
+echo "s1_offset_mv = $&s1_mv"
+echo "s6_offset_mv = $&s6_mv"
+echo "integrator_swing_mv = $&vint_mv"
+echo "rest_v = $&v(rssi)"
 .endc
 .end

@@ -1,0 +1,77 @@
+Simulator options of the transistor benches
+===========================================
+
+The command benches (sweep, settle, trims, channel, ripple) write their own ``.options`` line into
+every deck they run, after the configuration's header, so it replaces ``reltol=1e-4 method=gear`` of
+``[spice]`` for those decks only. The setting is chosen per corner by ``bench_options`` in
+``benches/chip.py``:
+
+=========  ================================  ================
+Corner     Options                           Largest step
+=========  ================================  ================
+typical    ``reltol=3e-4 method=trap``       10 ns
+slow_cold  ``reltol=1e-4 method=gear``       10 ns
+fast_hot   ``reltol=3e-4 method=trap``       10 ns
+=========  ================================  ================
+
+A looser setting is accepted only where every reading lies within 0.05 dB of the tight setting
+(``reltol=1e-4 method=gear``, 10 ns) at that corner. A run that stops with "timestep too small" at
+a looser setting is run again at the tight setting, and the bench prints ``tight_reruns``.
+
+Comparison
+----------
+
+Each reading is one level held 25 us from the no-input operating point, averaged over the last
+5 us, on the analog core with the decoder's outputs driven at mid codes, schematic. The difference
+is the reading at the candidate setting less the reading at the tight setting, and dB are taken at
+the tight setting's slope between -50 and -10 dBFS. CPU is ngspice's own, summed over the five
+levels.
+
+=========  ==================  ====  ====  ====  ====  ====  ======  =====  =======
+Corner     Setting             -60   -50   -30   -10   0     Worst   Worst  CPU
+                               (mV)  (mV)  (mV)  (mV)  (mV)  (mV)    (dB)   (s)
+=========  ==================  ====  ====  ====  ====  ====  ======  =====  =======
+typical    tight                                                            401
+typical    trap 3e-4           0.21  0.31  0.28  0.13  0.16  0.31    0.034  232
+typical    trap 3e-4, 20 ns    0.16  0.20  -.07  -.04  -.04  0.20    0.021  209
+typical    trap 1e-3           0.25  0.39  -.89  -1.4  fail  1.44    0.153  138
+slow_cold  tight                                                            334
+slow_cold  trap 3e-4           0.30  0.64  0.47  0.40  0.39  0.64    0.066  215
+slow_cold  trap 3e-4, 20 ns                fail              0.50    0.052  162
+slow_cold  tight (second run)                                               309
+slow_cold  gear 3e-4           0.19  -.02  -.48  -.36  -.53  0.53    0.055  250
+slow_cold  trap 1e-4           0.28  0.54  0.54  0.52  0.50  0.54    0.056  248
+fast_hot   tight                                                            402
+fast_hot   trap 3e-4           0.17  0.28  0.31  0.26  0.29  0.31    0.035  254
+fast_hot   trap 3e-4, 20 ns                                  0.23    0.025  226
+=========  ==================  ====  ====  ====  ====  ====  ======  =====  =======
+
+"fail" marks a run that stopped with "timestep too small", and its worst figure is taken over the
+levels that ran. The tight slopes were 9.40, 9.65 and 9.03 mV/dB at typical, slow_cold and
+fast_hot, so 0.05 dB is 0.45 to 0.48 mV.
+
+At slow_cold no candidate stays within 0.05 dB. Trap differs from gear by a near-constant 0.3 to
+0.6 mV there at either reltol, so the method and not the tolerance sets the difference, and
+slow_cold keeps the tight setting. A 20 ns largest step saves about 10% and stalled at slow_cold,
+and reltol 1e-3 with trap both stalled and read 1.4 mV off, so neither is used. Note that trap
+saves only 35 to 40% against the tight setting, because the step stays at its 10 ns limit through
+most of a run and each step takes two or three Newton iterations at any reltol.
+
+The comparison was made on the schematic in two runs. The offset loop's cell changed between them,
+which moved the tight readings at slow_cold by 0.2 to 0.3 mV, so compare settings only within one
+run. Decks that carry the decoder (channel, the tap steps of trims) and the 220 us settle runs were
+not compared separately.
+
+Repeating the comparison
+------------------------
+
+You can repeat it at one corner with::
+
+    signoff sim records/lowdex.toml options --corner slow_cold --out build/options_slow_cold
+
+The bench runs the tight setting and every candidate in ``SETTINGS`` of ``benches/options.py``,
+five levels each, four ngspice processes at a time, and prints each reading, each difference and
+the CPU of each setting. The table above came from the command bench set to
+``python3 -m benches.options tight trap_3e4 trap_3e4_20n trap_1e3`` (trap 1e-3 at typical only) and,
+for the second slow_cold run, ``python3 -m benches.options tight gear_3e4 trap_1e4``. Run it again
+at every corner after a change to the cascade or the output stage, and after extraction.
