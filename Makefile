@@ -15,7 +15,7 @@ CHANNEL_OUT := build/channel
 channel: all
 	@echo "channel: whole macro with its decoder at the typical corner, four runs side by side (about 2 minutes)"
 	@$(SIGNOFF) sim signoff/lowdex.toml channel --corner typical --at vcm=0.6 --out $(CHANNEL_OUT) & sim=$$!; \
-	  tail --pid=$$sim -n +1 -F $(CHANNEL_OUT)/spec/channel/typical/command.log 2>/dev/null | sed -u 's/^/  /' & \
+	  tail --pid=$$sim -n +1 -F $(CHANNEL_OUT)/spec/channel/typical_vcm_0.6/command.log 2>/dev/null | sed -u 's/^/  /' & \
 	  wait $$sim
 
 # measurement and trim code

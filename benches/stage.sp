@@ -26,18 +26,18 @@ xdut vtopa 0 inp2 inn2 outp2 outn2 vbn lim_stage
 xrdut 0 outp2 outn2 isum vbr rectifier
 xnext vtopa 0 outp2 outn2 nextp2 nextn2 vbn lim_stage
 
-* Drive stage 1 through the input network at 0 dBFS
+* Drive stage 1 through the input network at 0 dBFS, 0.6 V common mode and the on-chip coupling
 xrhb vdd vtopb 0 rppd w=1u l=20.5u
 ecmb cmb 0 vol='v(vtopb)-0.125'
-vsp srcp 0 dc 0 ac 0.5 sin(0 0.1 2meg)
-vsn srcn 0 dc 0 ac -0.5 sin(0 -0.1 2meg)
+vsp srcp 0 dc 0.6 ac 0.5 sin(0.6 0.1 2meg)
+vsn srcn 0 dc 0.6 ac -0.5 sin(0.6 -0.1 2meg)
 rsp srcp cplp 1k
 rsn srcn cpln 1k
-ccp cplp inp1 1n
-ccn cpln inn1 1n
+xcp cplp inp1 cap_cmim w=141.4u l=141.4u
+xcn cpln inn1 cap_cmim w=141.4u l=141.4u
 xrbp cmb inp1 0 rppd w=0.5u l=100u
 xrbn cmb inn1 0 rppd w=0.5u l=100u
-xr0 0 inp1 inn1 isum vbr rectifier_in
+xr0 0 inp1 inn1 isum vbr vdd rectifier_in
 xdut1 vtopb 0 inp1 inn1 outp1 outn1 vbn lim_stage_in
 xr1 0 outp1 outn1 isum vbr rectifier
 xnext1 vtopb 0 outp1 outn1 nextp1 nextn1 vbn lim_stage

@@ -168,7 +168,7 @@ changed plan. Each was taken into the plan and the design.
      - Hides intercept_trim misses
      - Each seed is trimmed, then swept over 21 levels with its codes held, and the fitted line's
        intercept error is printed.
-     - trim record in records/lowdex.toml
+     - trim record in records/lowdex.toml (seeds 1 and 2 run, -0.28 and -0.27 dB, schematic)
    * - R21
      - An enable bench at one level with nominal devices, taking its final value from the tail of
        the same run, hides a railed integrator's slow correction.
@@ -192,8 +192,8 @@ changed plan. Each was taken into the plan and the design.
    * - R24
      - The planned benches added up to about 270 CPU minutes, past CI's limit on a 2-core machine.
      - CI does not land on a small machine
-     - CI held under 200 CPU minutes: drift as a record, short pre-step holds, parallel runs,
-       faults on short benches.
+     - Drift and the per-seed trim as records, short pre-step holds, parallel runs, faults on short
+       benches. Not yet met: the last CI took 295 CPU minutes (signoff/pending row ci_cpu_budget).
      - CI's CPU total, printed by .ci/run and recorded in the README
    * - R25
      - A directly connected source sets S1's input common mode, which starves S1's tail at
@@ -203,3 +203,4 @@ changed plan. Each was taken into the plan and the design.
      - cap_cmim coupling on chip into the macro's own input bias. Every bench drives the pins
        directly at 0.6 V common mode through 1 kOhm a leg.
      - every bench; channel at both ends of the common-mode range at slow_cold and fast_hot
+       (row channel_common_mode)

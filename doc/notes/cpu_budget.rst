@@ -14,9 +14,16 @@ move in a run with fixed codes. The limiting stages
 switch hard at every level above -60 dBFS, so each 10 ns step takes about six iterations, and at
 0 dBFS the step falls to a few nanoseconds.
 
-Fix. CI runs the benches whose records are short (channel, supply, noise, both loops, start-up,
-stage and the tap direction) at transistor level with the decoder. The long records (sweep, trim,
-slope direction and settling) are benches of records/lowdex.toml, run by ``make records`` and
-kept in doc/records. Those four benches drive the decoder's outputs from the bench and simulate
-the analog core without the decoder's transistors, which are static there. The rows they serve
-stand in signoff/pending until the model carries the long records in CI.
+Fix. Every level is its own ngspice run from the no-input operating point, so the levels of the
+sweep, the slope codes and the two settling steps run side by side on up to four workers, one
+thread each. The long benches (sweep, settle, the slope levels of trims, ripple) drive the
+decoder's outputs from the bench and simulate the analog core without the decoder, which is static
+there. The channel, enable and the code-direction runs at the pins keep the decoder. Each bench's
+simulator options come from a comparison against the tight setting (doc/notes/sim_options.rst).
+With this, sweep, settle and trims run in CI at every corner. The per-seed trim and the drift
+remain records (``make records``).
+
+The extracted cascade costs more again. Its netlist keeps every finger and dummy as a device of
+its own (432 MOS fingers, against about 80 devices in the schematic), and the sweep took 3119 CPU
+seconds at fast_hot and 4370 at slow_cold on it, against 1415 and 1441 on the schematic. The
+benches of signoff/lowdex.toml therefore still simulate the cascade's schematic (signoff/pending).

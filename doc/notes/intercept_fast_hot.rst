@@ -44,11 +44,12 @@ The same runs with the final cells (schematic) give:
 | ff, 1.32 V (fast_hot)        | 12, 14    | +0.08 dB  | -6.55 dB | -0.28 dB |
 +------------------------------+-----------+-----------+----------+----------+
 
-The corners (ss at -20 C, ff at 85 C) are within 1.5 dB on the two-point line. The fitted line of
-the 21-level sweep has not been run with these cells.
+The corners (ss at -20 C, ff at 85 C) are within 1.5 dB on the two-point line. The sweep bench
+with these cells, on the extracted cascade (``signoff sim`` with the cascade's layout listed),
+fitted +0.65 dB at slow_cold (codes 9 and 19) and -0.91 dB at fast_hot (codes 12 and 14). CI
+judges the same bench on the cascade's schematic at every corner.
 
 What is left. The intercept now drifts more at a fixed supply, -3.3 dB at -20 C and +3.1 dB at
 85 C on tt at 1.2 V, which the stretch row intercept_drift will show, and ss at 85 C and 1.08 V
-reads +6.2 dB. Meeting both needs the
-supply sensitivity taken out first, and then Iptat sized from the drift at 1.2 V, which asks for
+reads +6.2 dB. Meeting both needs the supply sensitivity taken out first, and then Iptat sized from the drift at 1.2 V, which asks for
 about 1 uA.

@@ -5,8 +5,8 @@ Lowdex is a received-signal-strength indicator hard macro on IHP SG13G2 (sg13_lv
 into one DC voltage of 10 mV/dB by successive detection: six limiting stages, seven full-wave
 rectifiers and a transimpedance output amplifier. A 4-bit slope trim and a 5-bit intercept trim are
 set on the tester by the two-point procedure in `trim/`. The limiting cascade with its rectifiers is
-drawn in Magic (`layout/`), and every bench simulates its extracted netlist. The other analog blocks
-are hand-written transistor schematics with junction areas and estimated wire loads.
+drawn in Magic (`layout/`) and passes DRC and LVS. The analog blocks are hand-written transistor
+schematics, simulated with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -32,12 +32,40 @@ terminals of the 2 kΩ source.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowdex.toml` in CI, with the cascade extracted
-from its layout (C only) and the other blocks from their schematics. Limits are the
-specification's. Rows after trim use codes found at 27 °C and 1.2 V at the corner's process and
+Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run, from the
+schematics with junction areas and estimated wire loads. Limits are the specification's. Rows after trim use codes found at 27 °C and 1.2 V at the corner's process and
 held at the corner.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 376.1 mV | 386.1 mV | 361.1 mV |
+| channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 386.1, 386.1 mV | 361.2, 361.2 mV |
+| conformance over 60 dB after trim | at most 1.5 dB | 0.55 dB | 0.61 dB | 0.85 dB |
+| slope | 9.5 to 10.5 mV/dB | 9.79 mV/dB | 9.87 mV/dB | 9.67 mV/dB |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.26 dB | +0.55 dB | -0.94 dB |
+| monotonic: smallest 3 dB step | at least 1 mV | 26.4 mV | 25.7 mV | 24.3 mV |
+| Codes found by the trim (slope, tap) | | 10, 18 | 9, 19 | 12, 14 |
+| settling: 20 dB up and down | at most 20 µs | 9.9, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
+| slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
+| intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
+| enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 9.6, 10.5 µs | 12.9, 9.7 µs | 3.2, 11.2 µs |
+| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.098 to 0.123 over the three corners | | |
+| offset_range_samples (project): every sample | within ±0.9 | -0.31 to +0.30 over the three corners | | |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.13, 0.15 mV | 0.27, 0.31 mV | 0.054, 0.052 mV |
+| Reading at -60 dBFS, mid codes | 0.2 V planned | 0.188 V | 0.179 V | 0.201 V |
+| Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.14, 0.13 V | 0.43, 0.34 V |
+| noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 31.6 µVrms | | |
+| supply_current, no input and 0 dBFS | at most 500 µA | 277.0, 282.7 µA | | |
+| opamp_phase_margin | at least 60° | 84.4° | 89.1° | 80.1° |
+| offset_loop_phase_margin (high-pass corner) | at least 60° | 76.3° (77 kHz) | 76.6° (80 kHz) | 75.7° (74 kHz) |
+| bias_startup, after the ramp and after en | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+
+The rows judged here are simulated with the cascade's schematic. The cascade is drawn and signed
+off on its own (below), but switching every bench to its extraction costs 2.2 to 3 times the CPU,
+so the switch waits (signoff/pending). On the extraction, run once with `signoff sim`, the sweep
+met its rows at slow_cold and fast_hot (intercept +0.65 and -0.91 dB, conformance 0.62 and
+0.82 dB) and the channel span read 374.0 mV at typical. The rows intercept_trim and
+model_agreement, and the four logic rows, have no bench in CI yet.
 
 The stretch rows and the open items are listed in `signoff/pending`, which CI prints. The
 intercept holds at the three corners only because Iptat balances the supply sensitivity of the
@@ -49,7 +77,7 @@ in CI.
 ![Trimmed law at the three corners](doc/law.png)
 
 The plot is written by `scripts/plot_law.py` (`make plots`, which needs matplotlib) from the
-sweep bench's logs of the CI run, extracted cascade.
+sweep bench's logs of the last CI run (schematic).
 
 ## Set-up and commands
 
@@ -65,8 +93,8 @@ Run the main job, the whole channel with its decoder at the typical corner:
 make channel
 ```
 
-It builds the decoder and the layout, then runs four levels side by side and prints each run as it
-ends. It took CHANNEL_WALL on 8 cores.
+It builds the decoder and the layout, then runs its levels side by side and prints each run as it
+ends. It took 2 minutes 19 seconds on 8 cores, schematic.
 
 Run the tests, as CI does (`.ci/run` installs what is missing, then calls this):
 
@@ -90,7 +118,7 @@ directly, at any common mode from 0.2 to 1.0 V. The channel bench runs at 0.6 V 
 at both ends of that range at slow_cold and fast_hot (row channel_common_mode). Each pin presents
 30 pF in series with about 0.75 pF, plus the 50 kΩ bias, to the source.
 
-After en rises, the output comes within 1 dB of its final value in ENABLE_WORST at most (row
+After en rises, the output comes within 1 dB of its final value in 12.9 µs at most (row
 enable_time). While en is low, the offset integrator is held at its balance level, so it starts
 at zero correction (doc/notes/enable_start.rst).
 
@@ -156,4 +184,8 @@ code, then measures both levels again and picks the tap that puts the two-point 
 
 ## CI
 
-`.ci/run` passes with an empty HOME. CI_TIMES
+`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 2353 s
+(39 minutes) and 295 CPU minutes, which it prints as its last lines. That is over the 200 CPU
+minutes that would let CI finish within two hours on a 2-core machine, and it stands in
+`signoff/pending`. The benches of signoff/lowdex.toml took 2254 s of that, the planted rectifier
+fault 60 s, and signoff/cascade.toml under a minute.
