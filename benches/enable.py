@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from benches.chip import BENCH_OPTIONS, amplitude, label, top_netlist
+from measure.settle import SettleError, read_columns
 
 IF_HZ = 2e6
 COMMON_MODE_V = 0.6
@@ -40,24 +41,10 @@ def read_waveform(path):
     path = Path(path)
     if not path.exists():
         raise EnableError(f"{path}: no waveform")
-    times, values = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            moment, value = float(words[0]), float(words[1])
-        except (IndexError, ValueError) as error:
-            raise EnableError(f"{path}:{number}: not a time and a value: {line.strip()!r}") from error
-        if not (math.isfinite(moment) and math.isfinite(value)):
-            raise EnableError(f"{path}:{number}: not finite: {line.strip()!r}")
-        if times and moment < times[-1]:
-            raise EnableError(f"{path}:{number}: time runs backwards")
-        times.append(moment)
-        values.append(value)
-    if len(times) < 2:
-        raise EnableError(f"{path}: fewer than two points")
-    return times, values
+    try:
+        return read_columns(path)
+    except SettleError as error:
+        raise EnableError(str(error)) from error
 
 
 def window_mean(times, values, start, stop):

@@ -152,8 +152,12 @@ The top's ports are vdd, vss, inp, inn, ibias (10 µA in), en, slope[3:0], icpt[
 EXTBlock layer over the rppd resistors (`layout/extblock.py`). Input pairs are interdigitated with
 dummies, the two pairs of each rectifier share one centroid, and the load resistors have dummies
 at the ends of their arrays. `signoff/cascade.toml` holds the drawn cascade to zero DRC errors, an
-LVS match and its own gain row at the three corners. The cascade takes 114,440 µm² and carries
-about 3 pF of extracted wiring. The plot is written by `layout/plot.py` (`make layout-plot`).
+LVS match and its own gain row at the three corners. In the last CI run the cascade took
+114,440 µm², and its extracted gain from the coupled input to S6 read 62.8, 65.8 and 59.2 dB at
+typical, slow_cold and fast_hot (row cascade_gain, 54 to 66 dB), against 62.9, 65.9 and 59.3 dB
+from the same deck on its schematic without wire-load estimates (signoff sim). Magic's C-only
+extraction gives about 3 pF of wiring in all. The plot is written by `layout/plot.py`
+(`make layout-plot`).
 
 ## Benches
 
