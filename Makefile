@@ -14,6 +14,7 @@ include layout/layout.mk
 CHANNEL_OUT := build/channel
 channel: all
 	@echo "channel: whole macro with its decoder at the typical corner, four runs side by side (about 2 minutes)"
+	@rm -rf $(CHANNEL_OUT)
 	@$(SIGNOFF) sim signoff/lowdex.toml channel --corner typical --at vcm=0.6 --out $(CHANNEL_OUT) & sim=$$!; \
 	  tail --pid=$$sim -n +1 -F $(CHANNEL_OUT)/spec/channel/typical_vcm_0.6/command.log 2>/dev/null | sed -u 's/^/  /' & \
 	  wait $$sim
@@ -55,7 +56,7 @@ records: all
 # one record: the verdict lines, then every figure the bench printed
 record:
 	@out=build/signoff/record_$(BENCH)_$(CORNER); \
-	{ echo "# Written by make record BENCH=$(BENCH) CORNER=$(CORNER): signoff sim records/lowdex.toml $(BENCH) --corner $(CORNER), schematic"; \
+	{ echo "# Written by make record BENCH=$(BENCH) CORNER=$(CORNER): signoff sim records/lowdex.toml $(BENCH) --corner $(CORNER) $(RECORD_FLAGS), cascade extracted (layout/merge.py), other cells schematic"; \
 	  $(SIGNOFF) sim records/lowdex.toml $(BENCH) --corner $(CORNER) $(RECORD_FLAGS) --out $$out 2>&1 || echo "record failed: exit $$?"; \
 	  echo; echo "# Every figure printed"; \
 	  cat $$out/spec/$(BENCH)/*/command.log $$out/spec/$(BENCH)/*/post.log 2>/dev/null | grep -E "^[a-z_0-9]+ = " || true; \

@@ -89,14 +89,15 @@ def full_swing_run(channel):
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     common_mode = float(os.environ.get("SIGNOFF_VCM", COMMON_MODE_V))
-    channel = Channel(options=bench_options(), common_mode=common_mode)
-
-    # the span only, away from the usual common mode
-    levels = list(SPAN_LEVELS_DBFS)
+    # Away from the usual common mode only the span is read, on the analog core with the decoder's
+    # outputs driven at mid codes: the source's common mode does not reach the decoder.
     nominal = abs(common_mode - COMMON_MODE_V) < 1e-9
+    channel = Channel(core=not nominal, options=bench_options(), common_mode=common_mode)
+    levels = list(SPAN_LEVELS_DBFS)
     if nominal:
         levels = [BOTTOM_DBFS] + levels
-    print(f"channel at {corner}, source common mode {common_mode:g} V, with the decoder: {len(levels)} runs of {HOLD_S * 1e6:g} us "
+    print(f"channel at {corner}, source common mode {common_mode:g} V, {'with the decoder' if nominal else 'the core at mid codes'}: "
+          f"{len(levels)} runs of {HOLD_S * 1e6:g} us "
           f"at {', '.join(f'{dbfs:g}' for dbfs in levels)} dBFS"
           + (f", and {FULL_SWING_HOLD_S * 1e6:g} us at {FULL_SWING_DBFS:g} dBFS for the gate margin" if nominal else "")
           + ", side by side", flush=True)

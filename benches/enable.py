@@ -99,7 +99,7 @@ def enable_times(runs, references, tolerance_db=TOLERANCE_DB):
 
 
 def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=None):
-    """The whole macro at mid codes with a steady sine, en rising at enable_at or high from the start when it is None."""
+    """The macro at mid codes with a steady sine, en rising at enable_at; with enable_at None, en high from the start on the core."""
     lines = [f"* lowdex {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f".options {options}"]
 
     # shunt every node to ground
@@ -114,9 +114,21 @@ def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=
         lines.append("venable en 0 {vdd}")
     else:
         lines.append(f"venable en 0 dc 0 pwl(0 0 {enable_at:.9e} 0 {enable_at + EDGE_S:.9e} {{vdd}})")
-    for prefix, code, width in (("slope", MID_SLOPE, 4), ("icpt", MID_INTERCEPT, 5)):
-        for bit in range(width - 1, -1, -1):
-            lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{{(code >> bit) & 1}*vdd}}")
+    if enable_at is None:
+        # The reference runs the analog core with the decoder's outputs driven at mid codes, as the
+        # decoder is static in it; the enable run keeps the decoder, which en passes through.
+        for tap in range(32):
+            lines.append(f"vtap{tap} tap{tap} 0 {{{int(tap == MID_INTERCEPT)}*vdd}}")
+        for bit in range(3, -1, -1):
+            lines.append(f"vsl{bit} sl{bit} 0 {{{(MID_SLOPE >> bit) & 1}*vdd}}")
+        lines.append("vpd pd 0 0")
+        instance = ("xdut vdd 0 inp inn ibias en " + " ".join(f"tap{tap}" for tap in range(31, -1, -1))
+                    + " sl3 sl2 sl1 sl0 pd rssi lowdex_core")
+    else:
+        for prefix, code, width in (("slope", MID_SLOPE, 4), ("icpt", MID_INTERCEPT, 5)):
+            for bit in range(width - 1, -1, -1):
+                lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {{{(code >> bit) & 1}*vdd}}")
+        instance = "xdut vdd 0 inp inn ibias en slope3 slope2 slope1 slope0 icpt4 icpt3 icpt2 icpt1 icpt0 rssi lowdex"
     omega = f"{2 * math.pi * IF_HZ:.9e}"
     peak = f"{amplitude(dbfs):.6e}"
     lines += [
@@ -124,7 +136,7 @@ def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=
         f"bsourcen sourcen 0 v={COMMON_MODE_V}-0.5*{peak}*sin({omega}*time)",
         f"rsourcep sourcep inp {SOURCE_OHMS:g}",
         f"rsourcen sourcen inn {SOURCE_OHMS:g}",
-        "xdut vdd 0 inp inn ibias en slope3 slope2 slope1 slope0 icpt4 icpt3 icpt2 icpt1 icpt0 rssi lowdex",
+        instance,
         "rload rssi 0 100k",
         "cload rssi 0 2p",
         ".save v(rssi)",

@@ -8,8 +8,10 @@ from benches.chip import WORKERS, Channel, SimulationError, label
 LEVELS_DBFS = (-60.0, -50.0, -30.0, -10.0, 0.0)
 SETTINGS = {
     "tight": ("reltol=1e-4 method=gear", "10n"),
+    "gear_2e4": ("reltol=2e-4 method=gear", "10n"),
     "gear_3e4": ("reltol=3e-4 method=gear", "10n"),
     "trap_1e4": ("reltol=1e-4 method=trap", "10n"),
+    "trap_2e4": ("reltol=2e-4 method=trap", "10n"),
     "trap_3e4": ("reltol=3e-4 method=trap", "10n"),
     "trap_3e4_20n": ("reltol=3e-4 method=trap", "20n"),
     "trap_1e3": ("reltol=1e-3 method=trap", "10n"),

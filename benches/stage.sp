@@ -1,4 +1,9 @@
 * Limiting stage gain and limit level
+* The stage and rectifier schematics, since the configuration lists the drawn cascade that holds them
+.include "$ROOT/cells/lim_stage.spice"
+.include "$ROOT/cells/rectifier.spice"
+.include "$ROOT/cells/lim_stage_in.spice"
+.include "$ROOT/cells/rectifier_in.spice"
 .param vdd=1.2
 
 vdd vdd 0 {vdd}

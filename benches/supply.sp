@@ -19,9 +19,9 @@ vicpt1 icpt1 0 0
 vicpt0 icpt0 0 0
 
 * 2 MHz source at 0.6 V common mode, 1 kOhm a leg
-vamplitude envelope 0 pwl(0 0
-+ 25.000u 0 25.010u 2.000000e-01
-+ 51.000u 2.000000e-01)
+* full scale from the start: the idle current is the operating point's, and 0 dBFS is read over
+* 20 to 25 us, after the bias and the output have settled
+vamplitude envelope 0 2.000000e-01
 bsourcep sourcep 0 v=0.6+0.5*v(envelope)*sin(2*pi*2e6*time)
 bsourcen sourcen 0 v=0.6-0.5*v(envelope)*sin(2*pi*2e6*time)
 rsourcep sourcep inp 1k
@@ -35,16 +35,14 @@ cload rssi 0 2p
 .save i(vsupply) v(rssi)
 
 .control
-tran 10n 50u 0 10n
-
-* current from the supply pin, last 5 us of each level; the 10 uA bench current is drawn from vdd too
-meas tran idle avg i(vsupply) from=20u to=25u
-meas tran full avg i(vsupply) from=45u to=50u
-let idle_ua = -idle * 1e6
-let full_ua = -full * 1e6
+op
+let idle_ua = -i(vsupply) * 1e6
 echo "idle_ua = $&idle_ua"
-echo "full_scale_ua = $&full_ua"
 echo "idd_ua = $&idle_ua"
+tran 10n 25u 0 10n
+meas tran full avg i(vsupply) from=20u to=25u
+let full_ua = -full * 1e6
+echo "full_scale_ua = $&full_ua"
 echo "idd_ua = $&full_ua"
 .endc
 .end

@@ -8,11 +8,15 @@ from benches.chip import MID_INTERCEPT, MID_SLOPE, WORKERS, Channel, bench_optio
 from measure.law import reversals
 from trim import CAL_LEVELS_DBFS, line_through
 
-LEVEL_HOLD_S = 10e-6
+# each level 6 us from the operating point, the same for every code: the direction needs no settled value
+LEVEL_HOLD_S = 6e-6
 TAP_LEVEL_DBFS = -30.0
-TAP_SETTLE_S = 25e-6
-TAP_HOLD_S = 2e-6
-TAP_READ_S = 1e-6
+# The level settles 15 us from the operating point; what it still creeps adds the same to every tap
+# step. A tap moves only Vref, which the output follows through the op-amp in well under 0.5 us, so
+# each code is held 1 us and read over the last IF cycle of it.
+TAP_SETTLE_S = 15e-6
+TAP_HOLD_S = 1e-6
+TAP_READ_S = 0.5e-6
 EDGE_S = 10e-9
 
 
@@ -53,8 +57,8 @@ def slope_from_pins(channel):
 def slope_from_levels(channel, code):
     """Slope between the two calibration levels after a short hold at each.
 
-    The output is still short of its settled value after 10 us, so these slopes read low, but every
-    code sees the same dynamics and they serve the direction only.
+    The output is still well short of its settled value after 6 us, so these slopes read low, but
+    every code sees the same dynamics and they serve the direction only.
     """
     volts = channel.levels_each(f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S)
     slope, _ = line_through(dict(zip(CAL_LEVELS_DBFS, volts)))

@@ -103,8 +103,8 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Hides a design slip
      - The channel bench prints the 2 MHz content of rssi, held by the project row channel_ripple,
        which the planted fault is aimed at.
-     - channel (row channel_ripple); planted fault tests/faults/rectifier_gates_swapped.patch, which
-       left the span at 396 to 427 mV and raised the ripple to 27 to 44 mV in CI (schematic)
+     - ripple bench (row channel_ripple); planted fault tests/faults/rectifier_gates_swapped.patch,
+       drawn and in the schematic (see R19)
 
 Review of the first cut
 -----------------------
@@ -127,10 +127,12 @@ changed plan. Each was taken into the plan and the design.
        runs, so a change that breaks the law landed green. A 100 us whole-macro transient took
        26 CPU minutes.
      - Blocks every release
-     - Levels run as separate ngspice processes from the no-input operating point on a worker
-       pool, long runs simulate the core with the decoder's outputs driven, and each bench's
-       simulator options come from a comparison against the tight setting.
-     - sweep, settle and trims in signoff/lowdex.toml at every corner; doc/notes/sim_options.rst
+     - Levels run as separate ngspice processes (the sweep as three runs of seven rising 3 dB
+       steps) from the no-input operating point on a worker pool, long runs simulate the core with
+       the decoder's outputs driven, and each bench's simulator options come from a comparison
+       against the tight setting, repeated on the extracted cascade.
+     - sweep, settle and trims in signoff/lowdex.toml at every corner; doc/notes/sim_options.rst,
+       doc/notes/cpu_budget.rst
    * - R15
      - ``make channel`` ran 10.7 minutes at one corner and printed nothing meanwhile.
      - A new user gives up
@@ -161,14 +163,18 @@ changed plan. Each was taken into the plan and the design.
      - The planted rectifier fault reran the 100 us channel bench at every corner, 9.4 of CI's
        19.7 minutes.
      - Degrades CI time
-     - channel_ripple has a short bench of its own, and the fault is aimed at it.
-     - ripple bench; CI wall time in the README
+     - channel_ripple has a short bench of its own, and the fault is aimed at it. With the cascade
+       drawn, the fault swaps the gates of pair a of every rectifier in the layout script and in
+       the schematic alike, so lvs still matches and only the ripple row can catch it.
+     - ripple bench; planted fault rectifier_gates_swapped (33.8 and 41.8 mV at typical, extracted);
+       CI wall time in the README
    * - R20
      - The trim record printed no intercept_error_db, so every sample of intercept_trim was void.
      - Hides intercept_trim misses
      - Each seed is trimmed, then swept over 21 levels with its codes held, and the fitted line's
        intercept error is printed.
-     - trim record in records/lowdex.toml (seeds 1 and 2 run, -0.28 and -0.27 dB, schematic)
+     - trim record in records/lowdex.toml, doc/records/trim.typical.txt: seeds 1 to 20 at typical,
+       -0.62 to -0.16 dB after trim (schematic)
    * - R21
      - An enable bench at one level with nominal devices, taking its final value from the tail of
        the same run, hides a railed integrator's slow correction.

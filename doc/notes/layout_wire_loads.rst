@@ -8,8 +8,11 @@ schematic. No layout can match them.
 
 Fix. ``make layout`` writes build/layout/cascade_lvs.spice, the five cell files with the cw* lines
 left out, and signoff/cascade.toml compares the layout with that copy. With it the drawn cascade
-matches (119 devices, 11 ports). The cells in cells/ keep their estimates for the benches of
-signoff/lowdex.toml, which still simulate the cascade's schematic.
+matches (119 devices, 11 ports). signoff/lowdex.toml lists the same copy as the drawn cascade's
+schematic, and its benches simulate the extraction (layout/merge.py), so the estimates no longer
+enter them. The cells in cells/ keep their estimates for the one schematic run that remains, the
+stage bench, which includes the stage and rectifier schematics. The crossings in doc/crossings.rst
+were run before the switch, on the schematics with their estimates.
 
 Note that the layout puts about 100 fF on each stage output, against the schematic's 5 fF
 estimate. About half of it lies inside the rectifier cell, 51 fF on each input, 16 fF of that

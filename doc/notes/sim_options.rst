@@ -10,7 +10,7 @@ every deck they run, after the configuration's header, so it replaces ``reltol=1
 Corner     Options                           Largest step
 =========  ================================  ================
 typical    ``reltol=3e-4 method=trap``       10 ns
-slow_cold  ``reltol=1e-4 method=gear``       10 ns
+slow_cold  ``reltol=2e-4 method=gear``       10 ns
 fast_hot   ``reltol=3e-4 method=trap``       10 ns
 =========  ================================  ================
 
@@ -50,9 +50,9 @@ fast_hot   trap 3e-4, 20 ns                                  0.23    0.025  226
 levels that ran. The tight slopes were 9.40, 9.65 and 9.03 mV/dB at typical, slow_cold and
 fast_hot, so 0.05 dB is 0.45 to 0.48 mV.
 
-At slow_cold no candidate stays within 0.05 dB. Trap differs from gear by a near-constant 0.3 to
-0.6 mV there at either reltol, so the method and not the tolerance sets the difference, and
-slow_cold keeps the tight setting. A 20 ns largest step saves about 10% and stalled at slow_cold,
+At slow_cold no candidate of this first comparison stays within 0.05 dB. Trap differs from gear by
+a near-constant 0.3 to 0.6 mV there at either reltol, so the method and not the tolerance sets the
+difference; gear at reltol 2e-4 was tried on the extraction (below) and is used. A 20 ns largest step saves about 10% and stalled at slow_cold,
 and reltol 1e-3 with trap both stalled and read 1.4 mV off, so neither is used. Note that trap
 saves only 35 to 40% against the tight setting, because the step stays at its 10 ns limit through
 most of a run and each step takes two or three Newton iterations at any reltol.
@@ -61,6 +61,30 @@ The comparison was made on the schematic in two runs. The offset loop's cell cha
 which moved the tight readings at slow_cold by 0.2 to 0.3 mV, so compare settings only within one
 run. Decks that carry the decoder (channel, the tap steps of trims) and the 220 us settle runs were
 not compared separately.
+
+On the extracted cascade
+------------------------
+
+The comparison was repeated once the benches simulate the extracted cascade (layout/merge.py),
+with the same five levels at mid codes, on ``records/lowdex.toml`` with its command set to the
+settings named:
+
+=========  ==================  ====  ====  ====  ====  ====  =====  =======
+Corner     Setting             -60   -50   -30   -10   0     Worst  CPU
+                               (mV)  (mV)  (mV)  (mV)  (mV)  (dB)   (s)
+=========  ==================  ====  ====  ====  ====  ====  =====  =======
+typical    tight                                                    486
+typical    trap 3e-4           0.20  0.31  0.22  0.20  0.26  0.034  280
+slow_cold  tight                                                    330
+slow_cold  gear 2e-4           0.15  -.16  -.31  -.25  -.28  0.032  261
+slow_cold  trap 2e-4           0.28  0.70  0.43  0.42  0.39  0.073  224
+fast_hot   tight                                                    495
+fast_hot   trap 3e-4           0.12  0.25  0.28  0.25  0.30  0.033  298
+=========  ==================  ====  ====  ====  ====  ====  =====  =======
+
+The tight slopes were 9.36, 9.60 and 9.05 mV/dB. Trap stays 0.2 to 0.7 mV off at slow_cold at
+reltol 2e-4 as at 1e-4, past 0.05 dB at -50 dBFS, while gear at reltol 2e-4 stays within 0.032 dB
+and saves 21% of the tight setting's CPU, so slow_cold now runs gear at 2e-4.
 
 Repeating the comparison
 ------------------------

@@ -71,8 +71,9 @@ The stretch rows and the open items are listed in `signoff/pending`, which CI pr
 intercept holds at the three corners only because Iptat balances the supply sensitivity of the
 held intercept against its temperature drift, so the intercept drifts about ±3 dB over -20 to 85 °C
 at a fixed 1.2 V (doc/notes/intercept_fast_hot.rst). The per-seed trim of intercept_trim is a
-transistor record of 2 of its 20 seeds (doc/records/trim.typical.txt), until the model carries it
-in CI.
+transistor record of all 20 seeds at typical (doc/records/trim.typical.txt, schematic): after the
+trim every seed's fitted intercept lies -0.62 to -0.16 dB from -80 dBFS, against -1.59 to +3.19 dB
+untrimmed. The model is to carry the row in CI.
 
 ![Trimmed law at the three corners](doc/law.png)
 
@@ -163,10 +164,10 @@ extraction gives about 3 pF of wiring in all. The plot is written by `layout/plo
 
 | Bench | What it does |
 |---|---|
-| channel | whole macro with its decoder at mid codes: -60, -50 and -10 dBFS and a full-swing run, each from the operating point |
+| channel | whole macro with its decoder at mid codes: -60, -50 and -10 dBFS and a full-swing run, each from the operating point; at the ends of the common-mode range the span alone, on the core |
 | ripple | 2 MHz content of rssi at -10 and 0 dBFS; the planted rectifier fault is aimed at it |
-| sweep | trim at 27 °C and 1.2 V, then 21 levels at the corner with the codes held, each level its own run |
-| settle | 20 dB steps up and down as two runs, the new level held 200 µs |
+| sweep | trim at 27 °C and 1.2 V, then 21 levels at the corner with the codes held, as three runs of seven rising 3 dB steps |
+| settle | 20 dB steps up and down as two runs, the new level held 40 µs |
 | trims | intercept codes stepped at the pins at -30 dBFS, slope DAC through the decoder, and slope at every code on the core |
 | enable | en rising at -60 and -30 dBFS, against runs of the same levels from the operating point |
 | range | operating points under 50 mismatch samples at every corner, the offset loop's correction against its range |
@@ -174,10 +175,13 @@ extraction gives about 3 pF of wiring in all. The plot is written by `layout/plo
 | supply | supply current from a transient, no input and 0 dBFS |
 | opamp_loop, offset_loop | loop gain by voltage and current injection |
 | startup | supply ramp and en toggle, against the live operating point |
-| stage | one stage's gain and limit level from the leaf schematics (stretch rows) |
+| stage | one stage's gain and limit level from the leaf schematics with their wire-load estimates (stretch rows) |
 
-The long benches simulate `lowdex_core` with the decoder's outputs driven, since the decoder is
-static there. Their simulator options were chosen against the tight setting (doc/notes/sim_options.rst).
+Every bench but stage simulates the drawn cascade as extracted by Magic, its parallel fingers merged
+(`layout/merge.py`), and the other blocks as schematics. The long benches simulate `lowdex_core`
+with the decoder's outputs driven, since the decoder is static there. Their simulator options were
+chosen against the tight setting on the extraction (doc/notes/sim_options.rst), and their run
+lengths are argued in doc/notes/cpu_budget.rst.
 
 ## Trim procedure
 
