@@ -13,7 +13,7 @@ include layout/layout.mk
 # typical-corner channel, following the bench's log as it runs
 CHANNEL_OUT := build/channel
 channel: all
-	@echo "channel: whole macro with its decoder at the typical corner, four runs side by side (about 2 minutes)"
+	@echo "channel: whole macro with its decoder at the typical corner, three runs side by side (about 2 minutes)"
 	@rm -rf $(CHANNEL_OUT)
 	@$(SIGNOFF) sim signoff/lowdex.toml channel --corner typical --at vcm=0.6 --out $(CHANNEL_OUT) & sim=$$!; \
 	  tail --pid=$$sim -n +1 -F $(CHANNEL_OUT)/spec/channel/typical_vcm_0.6/command.log 2>/dev/null | sed -u 's/^/  /' & \
@@ -23,11 +23,13 @@ channel: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
+# every configuration, whole; signoff runs benches and corners side by side, so each command bench
+# keeps two ngspice runs going, which holds the load near the core count
+SIGNOFF_WORKERS ?= 2
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  LOWDEX_WORKERS=$(SIGNOFF_WORKERS) $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 

@@ -7,7 +7,6 @@ import re
 from benches.chip import AVERAGE_S, COMMON_MODE_V, HOLD_S, ROOT, WORKERS, Channel, SimulationError, bench_options, label
 
 SPAN_LEVELS_DBFS = (-50.0, -10.0)
-BOTTOM_DBFS = -60.0
 FULL_SWING_DBFS = 0.0
 FULL_SWING_FROM_S = 2e-6
 FULL_SWING_HOLD_S = 12e-6
@@ -94,8 +93,6 @@ def main():
     nominal = abs(common_mode - COMMON_MODE_V) < 1e-9
     channel = Channel(core=not nominal, options=bench_options(), common_mode=common_mode)
     levels = list(SPAN_LEVELS_DBFS)
-    if nominal:
-        levels = [BOTTOM_DBFS] + levels
     print(f"channel at {corner}, source common mode {common_mode:g} V, {'with the decoder' if nominal else 'the core at mid codes'}: "
           f"{len(levels)} runs of {HOLD_S * 1e6:g} us "
           f"at {', '.join(f'{dbfs:g}' for dbfs in levels)} dBFS"

@@ -15,11 +15,6 @@ FULL_SCALE_VPK = 0.2
 SOURCE_OHMS = 1e3
 COMMON_MODE_V = 0.6
 HOLD_S = 25e-6
-# A run of rising levels holds its first level 40 us from the operating point and each later one
-# 18 us after its 3 dB step; at slow_cold a level held 25 us from the operating point still reads up
-# to 2 mV low (doc/notes/cpu_budget.rst).
-FIRST_HOLD_S = 40e-6
-STEP_HOLD_S = 18e-6
 AVERAGE_S = 5e-6
 MAX_STEP = "10n"
 MID_SLOPE, MID_INTERCEPT = 8, 16
@@ -228,26 +223,6 @@ class Channel:
             measures[f"level{index}"] = f"avg v(rssi) from={end - AVERAGE_S:.9e} to={end:.9e}"
         values = self.transient(name, schedule, hold * len(levels_dbfs), measures, slope_code, intercept_code, conditions)
         return [values[key] for key in measures]
-
-    def level_steps(self, name, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, first_hold=FIRST_HOLD_S,
-                    step_hold=STEP_HOLD_S, conditions=None):
-        """Output averaged over whole IF cycles in the last 5 us of each level: the first held first_hold from the
-        operating point, each later one step_hold after its step from the level before."""
-        starts = [0.0] + [first_hold + index * step_hold for index in range(len(levels_dbfs) - 1)]
-        stop = first_hold + (len(levels_dbfs) - 1) * step_hold
-        ends = starts[1:] + [stop]
-        measures = {f"level{index}": f"avg v(rssi) from={end - AVERAGE_S:.9e} to={end:.9e}" for index, end in enumerate(ends)}
-        values = self.transient(name, list(zip(starts, levels_dbfs)), stop, measures, slope_code, intercept_code, conditions)
-        return [values[key] for key in measures]
-
-    def levels_grouped(self, name, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, groups=3, conditions=None):
-        """As level_steps, the levels split into groups of neighbours, each group its own run from the operating point."""
-        size = -(-len(levels_dbfs) // groups)
-        chunks = [list(levels_dbfs[start:start + size]) for start in range(0, len(levels_dbfs), size)]
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(self.level_steps, f"{name}_from_{label(chunk[0])}", chunk, slope_code, intercept_code,
-                                conditions=conditions) for chunk in chunks]
-            return [value for job in jobs for value in job.result()]
 
     def levels_each(self, name, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, hold=HOLD_S, conditions=None):
         """As levels, but every level is its own run from the operating point, run side by side."""

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from benches.chip import BENCH_OPTIONS, amplitude, label, top_netlist
+from benches.chip import BENCH_OPTIONS, WORKERS, amplitude, label, top_netlist
 from measure.settle import SettleError, read_columns
 
 IF_HZ = 2e6
@@ -18,14 +18,15 @@ SOURCE_OHMS = 1e3
 MID_SLOPE, MID_INTERCEPT = 8, 16
 LEVELS_DBFS = (-60.0, -30.0)
 ENABLE_AT_S = 2e-6
-AFTER_ENABLE_S = 30e-6
-REFERENCE_S = 30e-6
+# The final value is the level as the sweep holds it, 25 us from the operating point, averaged
+# over its last 5 us, and each enable run is watched for 25 us after en.
+AFTER_ENABLE_S = 25e-6
+REFERENCE_S = 25e-6
 FINAL_WINDOW_S = 5e-6
 EDGE_S = 10e-9
 MAX_STEP = "10n"
 TOLERANCE_DB = 1.0
 SHUNT_OHMS = 1e10
-WORKERS = 3
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"unable to open|no such command|too (few|many) parameters|undefined parameter|could not find|"

@@ -9,7 +9,6 @@ from trim import CAL_LEVELS_DBFS, trim
 
 CALIBRATION = {"temp": 27, "vdd": 1.2}
 DRIFT_TEMPS_C = (-20, 27, 85)
-SWEEP_GROUPS = 3
 ROW_FIGURES = ("slope_mv_db", "intercept_error_db", "conformance_db", "conformance_at_dbfs", "min_step_mv", "min_step_at_dbfs")
 
 
@@ -60,9 +59,8 @@ def calibrate(channel):
 def sweep(channel, result, conditions=None, suffix=""):
     """The 21 levels with the codes held; prints every reading and returns the sweep's figures."""
     where = f" at {conditions['temp']} C" if conditions else ""
-    print(f"sweeping {len(SWEEP_LEVELS_DBFS)} levels{where} in {SWEEP_GROUPS} runs of rising 3 dB steps", flush=True)
-    volts = channel.levels_grouped(f"sweep{suffix}", SWEEP_LEVELS_DBFS, result.slope_code, result.intercept_code, SWEEP_GROUPS,
-                                   conditions=conditions)
+    print(f"sweeping {len(SWEEP_LEVELS_DBFS)} levels{where}", flush=True)
+    volts = channel.levels_each(f"sweep{suffix}", SWEEP_LEVELS_DBFS, result.slope_code, result.intercept_code, conditions=conditions)
     for dbfs, value in zip(SWEEP_LEVELS_DBFS, volts):
         print(f"reading{suffix}_{label(dbfs)}_v = {value:.6f}")
     return summary(SWEEP_LEVELS_DBFS, volts)

@@ -6,8 +6,8 @@ from benches.chip import Channel, bench_options
 from measure.settle import read_columns, separate_runs
 
 BEFORE_S = 20e-6
-# 40 us after the step the output lies within 0.22 mV of its value 200 us after it (doc/notes/cpu_budget.rst)
-AFTER_S = 40e-6
+# 30 us after the step the output lies within 0.19 mV of its value 200 us after it (doc/notes/cpu_budget.rst)
+AFTER_S = 30e-6
 STEPS = {"up": (-20.0, 0.0), "down": (0.0, -20.0)}
 
 

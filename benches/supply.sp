@@ -34,6 +34,9 @@ cload rssi 0 2p
 
 .save i(vsupply) v(rssi)
 
+* the transistor benches' setting at typical, where the supply row is judged (doc/notes/sim_options.rst)
+.options reltol=3e-4 method=trap
+
 .control
 op
 let idle_ua = -i(vsupply) * 1e6

@@ -8,7 +8,7 @@ from benches.chip import MID_INTERCEPT, MID_SLOPE, WORKERS, Channel, bench_optio
 from measure.law import reversals
 from trim import CAL_LEVELS_DBFS, line_through
 
-# each level 6 us from the operating point, the same for every code: the direction needs no settled value
+# each level held 6 us, the same for every code: the direction needs no settled value
 LEVEL_HOLD_S = 6e-6
 TAP_LEVEL_DBFS = -30.0
 # The level settles 15 us from the operating point; what it still creeps adds the same to every tap
@@ -55,12 +55,13 @@ def slope_from_pins(channel):
 
 
 def slope_from_levels(channel, code):
-    """Slope between the two calibration levels after a short hold at each.
+    """Slope between the two calibration levels, held in turn in one run from the operating point.
 
-    The output is still well short of its settled value after 6 us, so these slopes read low, but
-    every code sees the same dynamics and they serve the direction only.
+    The output is still well short of its settled value after 6 us at each, so these slopes read
+    low, but every code sees the same dynamics and they serve the direction only. One run for both
+    levels halves the operating points and netlist reads, which cost about 4.5 s a run.
     """
-    volts = channel.levels_each(f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S)
+    volts = channel.levels(f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S)
     slope, _ = line_through(dict(zip(CAL_LEVELS_DBFS, volts)))
     return volts, slope
 

@@ -47,35 +47,35 @@ Shorter runs
 ------------
 
 Settling. The two 20 dB steps ran 20 us before and 200 us after the step. In the 220 us runs of
-the previous CI (schematic), the mean over 55 to 60 us already lay within 0.22 mV of the mean over
-215 to 220 us at every corner and in both directions (largest: +0.22 mV, typical, step up), where
-1 dB is about 10 mV. The steps now end 40 us after the step, a quarter of the simulated time.
+an earlier CI (schematic), the mean over 45 to 50 us already lay within 0.19 mV of the mean over
+215 to 220 us at every corner and in both directions, where 1 dB is about 10 mV. The steps now end
+30 us after the step. At typical on the extraction they settled in 10.16 and 10.31 us with either
+end, 30 or 40 us after the step.
 
-Sweep. Each of the 21 levels was held 25 us from the operating point. The levels now run as three
-runs of seven rising levels: the first held 40 us from the operating point, each later one 18 us
-after its 3 dB step, read over the last 5 us as before. Compared on the extracted cascade at mid
-codes, with the first level held 25 us:
-
-=========  ======================  ======================  ==========================  ======
-Corner     Each level, 25 us       Grouped, 18 us steps     Level held 60 us from the   CPU
-           (reading)               (less each level)        operating point             (s)
-=========  ======================  ======================  ==========================  ======
-typical    reference               -0.10 to +0.38 mV       not run                     1100 / 760
-slow_cold  reference               -0.09 to +1.36 mV       -45, -30, -15, 0 dBFS:      1452 / 1024
-                                                           +0.76, +1.16, +1.57, +1.99
-                                                           mV against each level
-=========  ======================  ======================  ==========================  ======
-
-With 15 us steps the grouped readings at typical lay up to 0.50 mV below the single ones (0.054 dB),
-so 18 us is used. At slow_cold a level held 25 us from the operating point still reads 0.8 to
-2.0 mV (up to 0.2 dB) low, and the difference grows with level; the grouped readings at the same
-levels lie within 0.53 to 0.63 mV of the 60 us runs, an offset common to the levels. So the
-first level of each group is now held 40 us, which is why the grouped sweep is both shorter and
-closer to the settled output than the single levels.
+Sweep. The specification holds each level 25 us, so every level stays its own 25 us run from the
+operating point. Runs of seven rising levels in one process were tried as a cheaper route and
+dropped: with 18 us steps they cost 760 CPU s against 1100 at typical, but 18 us is short of the
+specification's 25 us, and with 25 us steps they save only the operating points. They showed a
+limit of the single runs that is worth knowing. At slow_cold a level held 25 us from the operating
+point reads 0.8, 1.2, 1.6 and 2.0 mV lower at -45, -30, -15 and 0 dBFS than the same level held
+60 us (extracted, mid codes), because the output still creeps after the fast settling. That is up
+to 0.2 dB, it grows smoothly with level, so it moves the fitted slope by about 0.3% and leaves the
+conformance nearly untouched, and typical shows no such creep (within 0.4 mV).
 
 Code directions. The taps settle 15 us at -30 dBFS and then hold each of the 32 codes 1 us, read
-over the last IF cycle; the slope codes are held 6 us at each of the two levels. Both serve the
-direction only, and every code sees the same dynamics.
+over the last IF cycle. Each slope code is one run that holds -50 and then -10 dBFS for 6 us each,
+which halves the operating points. Both serve the direction only, and every code sees the same
+dynamics.
 
-Common mode. The channel bench at the two ends of the source common mode reads the span on the
-analog core with the decoder's outputs driven at mid codes; the decoder never sees the source.
+Other benches. The channel bench at the two ends of the source common mode reads the span on the
+analog core with the decoder's outputs driven at mid codes, since the decoder never sees the
+source, and its run at -60 dBFS, which no row reads, is gone. The enable bench takes its final
+value from a 25 us run on the core, which is a level exactly as the sweep holds it, and watches the
+output for 25 us after en. The supply bench takes the idle current from the operating point and
+runs only the 25 us at 0 dBFS, at the typical setting of the transistor benches.
+
+Load. signoff runs benches and corners side by side, and with four ngspice runs a command bench
+the load reached 15 to 20 on 8 cores. The same runs then took 6 to 24% more CPU than on a quieter
+machine (trims 924 against 788 CPU s at typical, enable 327 against 264, channel 409 against 337).
+In CI each command bench keeps two runs going (``LOWDEX_WORKERS``, set by ``make signoff``), and
+the main job and ``signoff sim`` keep four.

@@ -164,15 +164,15 @@ extraction gives about 3 pF of wiring in all. The plot is written by `layout/plo
 
 | Bench | What it does |
 |---|---|
-| channel | whole macro with its decoder at mid codes: -60, -50 and -10 dBFS and a full-swing run, each from the operating point; at the ends of the common-mode range the span alone, on the core |
+| channel | whole macro with its decoder at mid codes: -50 and -10 dBFS and a full-swing run, each from the operating point; at the ends of the common-mode range the span alone, on the core |
 | ripple | 2 MHz content of rssi at -10 and 0 dBFS; the planted rectifier fault is aimed at it |
-| sweep | trim at 27 °C and 1.2 V, then 21 levels at the corner with the codes held, as three runs of seven rising 3 dB steps |
-| settle | 20 dB steps up and down as two runs, the new level held 40 µs |
+| sweep | trim at 27 °C and 1.2 V, then 21 levels at the corner with the codes held, each level its own 25 µs run |
+| settle | 20 dB steps up and down as two runs, the new level held 30 µs |
 | trims | intercept codes stepped at the pins at -30 dBFS, slope DAC through the decoder, and slope at every code on the core |
-| enable | en rising at -60 and -30 dBFS, against runs of the same levels from the operating point |
+| enable | en rising at -60 and -30 dBFS, against 25 µs runs of the same levels from the operating point |
 | range | operating points under 50 mismatch samples at every corner, the offset loop's correction against its range |
 | noise | .noise at the S6 outputs over the midband gain |
-| supply | supply current from a transient, no input and 0 dBFS |
+| supply | supply current at the operating point with no input, and from a 25 µs transient at 0 dBFS |
 | opamp_loop, offset_loop | loop gain by voltage and current injection |
 | startup | supply ramp and en toggle, against the live operating point |
 | stage | one stage's gain and limit level from the leaf schematics with their wire-load estimates (stretch rows) |
