@@ -22,6 +22,7 @@ MID_SLOPE, MID_INTERCEPT = 8, 16
 # options of the transistor benches, chosen at each corner against the tight setting (doc/notes/sim_options.rst)
 TIGHT_OPTIONS = "reltol=1e-4 method=gear"
 CORNER_OPTIONS = {"typical": "reltol=3e-4 method=trap", "slow_cold": "reltol=2e-4 method=gear", "fast_hot": "reltol=3e-4 method=trap"}
+CORNER_MAX_STEP = {"typical": "20n", "fast_hot": "20n"}
 # ngspice processes a bench runs at a time; LOWDEX_WORKERS lowers it where several benches share the cores
 WORKERS = int(os.environ.get("LOWDEX_WORKERS", "4"))
 
@@ -36,6 +37,11 @@ _SLOTS = threading.BoundedSemaphore(WORKERS)
 def bench_options(corner=None):
     """Simulator options of a bench at a corner; a corner that the comparison did not clear gets the tight setting."""
     return CORNER_OPTIONS.get(corner or os.environ.get("SIGNOFF_CORNER", ""), TIGHT_OPTIONS)
+
+
+def bench_max_step(corner=None):
+    """Largest time step of a bench at a corner, chosen with its options; 10 ns where the comparison did not clear more."""
+    return CORNER_MAX_STEP.get(corner or os.environ.get("SIGNOFF_CORNER", ""), MAX_STEP)
 
 
 BENCH_OPTIONS = bench_options()
@@ -81,14 +87,14 @@ class Channel:
     options and max_step replace the configuration's simulator options in this channel's decks.
     """
 
-    def __init__(self, folder=None, header=None, netlist=None, core=False, options=None, max_step=MAX_STEP,
+    def __init__(self, folder=None, header=None, netlist=None, core=False, options=None, max_step=None,
                  common_mode=COMMON_MODE_V, log=None):
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
         self.header = Path(header or os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
         self.core = core
         self.options = options
-        self.max_step = max_step
+        self.max_step = max_step or bench_max_step()
         self.common_mode = float(common_mode)
         self.log = log or (lambda text: print(text, flush=True))
         self.runs = 0
@@ -172,7 +178,8 @@ class Channel:
             with self._count:
                 self.reruns += 1
             self.log(f"{name}: timestep too small at {self.options}, running again at {TIGHT_OPTIONS}")
-            tight = [f".options {TIGHT_OPTIONS}" if line == options_line else line for line in lines]
+            tight = [f".options {TIGHT_OPTIONS}" if line == options_line else
+                     line.replace(self.max_step, MAX_STEP) if line.startswith(".tran ") else line for line in lines]
             return self._run(f"{name}_tight", tight)
         if process.returncode != 0 or FATAL.search(text):
             found = FATAL.search(text)

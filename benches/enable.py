@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from benches.chip import BENCH_OPTIONS, WORKERS, amplitude, label, top_netlist
+from benches.chip import BENCH_OPTIONS, MAX_STEP as TIGHT_STEP, TIGHT_OPTIONS, WORKERS, amplitude, bench_max_step, label, top_netlist
 from measure.settle import SettleError, read_columns
 
 IF_HZ = 2e6
@@ -24,7 +24,7 @@ AFTER_ENABLE_S = 25e-6
 REFERENCE_S = 25e-6
 FINAL_WINDOW_S = 5e-6
 EDGE_S = 10e-9
-MAX_STEP = "10n"
+MAX_STEP = bench_max_step()
 TOLERANCE_DB = 1.0
 SHUNT_OHMS = 1e10
 
@@ -99,7 +99,7 @@ def enable_times(runs, references, tolerance_db=TOLERANCE_DB):
     return results, volts_per_db
 
 
-def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=None):
+def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=None, max_step=MAX_STEP):
     """The macro at mid codes with a steady sine, en rising at enable_at; with enable_at None, en high from the start on the core."""
     lines = [f"* lowdex {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f".options {options}"]
 
@@ -141,7 +141,7 @@ def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=
         "rload rssi 0 100k",
         "cload rssi 0 2p",
         ".save v(rssi)",
-        f".tran {MAX_STEP} {stop:.9e} 0 {MAX_STEP}",
+        f".tran {max_step} {stop:.9e} 0 {max_step}",
         ".control", "run", "set wr_singlescale", f"wrdata {name}.txt v(rssi)", ".endc", ".end", "",
     ]
     return "\n".join(lines)
@@ -176,14 +176,22 @@ def main():
     # run the enable and the reference of every level
     jobs = {}
     print(f"running en rising and the operating-point reference at {', '.join(f'{level:g}' for level in LEVELS_DBFS)} dBFS", flush=True)
+    def run(name, level, enable_at, stop):
+        try:
+            return simulate(folder, name, deck(name, header, netlist, top, level, enable_at, stop, options))
+        except EnableError as error:
+            # trap can stall where gear does not, so such a run is repeated at the tight setting
+            log = (folder / f"{name}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or options == TIGHT_OPTIONS:
+                raise
+            print(f"{name}: timestep too small at {options}, running again at {TIGHT_OPTIONS}", flush=True)
+            return simulate(folder, f"{name}_tight", deck(f"{name}_tight", header, netlist, top, level, enable_at, stop,
+                                                          TIGHT_OPTIONS, max_step=TIGHT_STEP))
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for level in LEVELS_DBFS:
-            name = f"enable_{label(level)}"
-            text = deck(name, header, netlist, top, level, ENABLE_AT_S, ENABLE_AT_S + AFTER_ENABLE_S, options)
-            jobs["enable", level] = pool.submit(simulate, folder, name, text)
-            name = f"reference_{label(level)}"
-            text = deck(name, header, netlist, top, level, None, REFERENCE_S, options)
-            jobs["reference", level] = pool.submit(simulate, folder, name, text)
+            jobs["enable", level] = pool.submit(run, f"enable_{label(level)}", level, ENABLE_AT_S, ENABLE_AT_S + AFTER_ENABLE_S)
+            jobs["reference", level] = pool.submit(run, f"reference_{label(level)}", level, None, REFERENCE_S)
         done = {key: job.result() for key, job in jobs.items()}
 
     # take finals from the references and times from the enable runs

@@ -79,3 +79,16 @@ the load reached 15 to 20 on 8 cores. The same runs then took 6 to 24% more CPU 
 machine (trims 924 against 788 CPU s at typical, enable 327 against 264, channel 409 against 337).
 In CI each command bench keeps two runs going (``LOWDEX_WORKERS``, set by ``make signoff``), and
 the main job and ``signoff sim`` keep four.
+
+Step size. At typical and fast_hot the transistor benches run with a 20 ns largest step, which the
+comparison on the extraction cleared within 0.028 dB (doc/notes/sim_options.rst). At typical the
+enable bench then took 190 CPU s against 266 with 10 ns, and read the same times within 0.01 us.
+
+Clean-clone CI runs on the extraction:
+
+=========================================================  ========  ==========
+Bench set                                                  Wall (s)  CPU (min)
+=========================================================  ========  ==========
+Grouped sweep with 18 us steps, four runs a bench           1711      207.8
+One 25 us run a level, two runs a bench                     1672      205.5
+=========================================================  ========  ==========

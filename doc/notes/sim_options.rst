@@ -9,14 +9,15 @@ every deck they run, after the configuration's header, so it replaces ``reltol=1
 =========  ================================  ================
 Corner     Options                           Largest step
 =========  ================================  ================
-typical    ``reltol=3e-4 method=trap``       10 ns
+typical    ``reltol=3e-4 method=trap``       20 ns
 slow_cold  ``reltol=2e-4 method=gear``       10 ns
-fast_hot   ``reltol=3e-4 method=trap``       10 ns
+fast_hot   ``reltol=3e-4 method=trap``       20 ns
 =========  ================================  ================
 
 A looser setting is accepted only where every reading lies within 0.05 dB of the tight setting
 (``reltol=1e-4 method=gear``, 10 ns) at that corner. A run that stops with "timestep too small" at
-a looser setting is run again at the tight setting, and the bench prints ``tight_reruns``.
+a looser setting is run again at the tight setting with a 10 ns step, and the channel, sweep,
+settle, trims and ripple benches print ``tight_reruns``; the enable bench prints the rerun's name.
 
 Comparison
 ----------
@@ -52,10 +53,12 @@ fast_hot, so 0.05 dB is 0.45 to 0.48 mV.
 
 At slow_cold no candidate of this first comparison stays within 0.05 dB. Trap differs from gear by
 a near-constant 0.3 to 0.6 mV there at either reltol, so the method and not the tolerance sets the
-difference; gear at reltol 2e-4 was tried on the extraction (below) and is used. A 20 ns largest step saves about 10% and stalled at slow_cold,
-and reltol 1e-3 with trap both stalled and read 1.4 mV off, so neither is used. Note that trap
-saves only 35 to 40% against the tight setting, because the step stays at its 10 ns limit through
-most of a run and each step takes two or three Newton iterations at any reltol.
+difference. Gear at reltol 2e-4 was tried on the extraction (below) and is used. A 20 ns largest
+step saved about 10% here and stalled at slow_cold, so it is used only at typical and fast_hot,
+where the extraction cleared it (below). Trap at reltol 1e-3 both stalled and read 1.4 mV off, so
+it is not used. Note that trap saves only 35 to 40% against the tight setting with a 10 ns step,
+because the step stays at its limit through most of a run and each step takes two or three Newton
+iterations at any reltol.
 
 The comparison was made on the schematic in two runs. The offset loop's cell changed between them,
 which moved the tight readings at slow_cold by 0.2 to 0.3 mV, so compare settings only within one
@@ -80,11 +83,19 @@ slow_cold  gear 2e-4           0.15  -.16  -.31  -.25  -.28  0.032  261
 slow_cold  trap 2e-4           0.28  0.70  0.43  0.42  0.39  0.073  224
 fast_hot   tight                                                    495
 fast_hot   trap 3e-4           0.12  0.25  0.28  0.25  0.30  0.033  298
+typical    tight (second run)                                       432
+typical    trap 3e-4, 20 ns    0.12  0.26  -.08  -.09  0.01  0.028  214
+fast_hot   tight (second run)                                       447
+fast_hot   trap 3e-4, 20 ns    0.00  0.10  0.23  0.13  0.08  0.025  256
 =========  ==================  ====  ====  ====  ====  ====  =====  =======
 
 The tight slopes were 9.36, 9.60 and 9.05 mV/dB. Trap stays 0.2 to 0.7 mV off at slow_cold at
 reltol 2e-4 as at 1e-4, past 0.05 dB at -50 dBFS, while gear at reltol 2e-4 stays within 0.032 dB
-and saves 21% of the tight setting's CPU, so slow_cold now runs gear at 2e-4.
+and saves 21% of the tight setting's CPU, so slow_cold now runs gear at 2e-4. At typical and fast_hot
+a 20 ns largest step with trap at 3e-4 stays within 0.028 dB and takes half the tight setting's
+CPU, against about 60% with a 10 ns step, so those corners run with 20 ns. The second runs were
+made with the bench set to ``python3 -m benches.options tight trap_3e4_20n``, at a lighter load
+than the first, so compare CPU within one run.
 
 Repeating the comparison
 ------------------------

@@ -5,8 +5,9 @@ Lowdex is a received-signal-strength indicator hard macro on IHP SG13G2 (sg13_lv
 into one DC voltage of 10 mV/dB by successive detection: six limiting stages, seven full-wave
 rectifiers and a transimpedance output amplifier. A 4-bit slope trim and a 5-bit intercept trim are
 set on the tester by the two-point procedure in `trim/`. The limiting cascade with its rectifiers is
-drawn in Magic (`layout/`) and passes DRC and LVS. The analog blocks are hand-written transistor
-schematics, simulated with junction areas and estimated wire loads.
+drawn in Magic (`layout/`), passes DRC and LVS, and is simulated in every bench as extracted. The
+other analog blocks are hand-written transistor schematics, simulated with junction areas and
+estimated wire loads.
 
 ## Block diagram
 
