@@ -43,7 +43,7 @@ def main(output, runs):
     axes.plot([-60, 0], [0.2, 0.8], color="grey", linestyle="--", linewidth=1, label="10 mV/dB, zero at -80 dBFS")
     axes.set_xlabel("Input level (dBFS, 0 dBFS = 200 mVpk)")
     axes.set_ylabel("rssi (V)")
-    axes.set_title("Trimmed law, schematic, codes held (signoff run, sweep)")
+    axes.set_title("Trimmed law, cascade extracted, codes held (signoff run, sweep)")
     axes.grid(True, linewidth=0.5)
     axes.legend(fontsize=8)
     figure.tight_layout()

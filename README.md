@@ -33,40 +33,41 @@ terminals of the 2 kΩ source.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run, from the
-schematics with junction areas and estimated wire loads. Limits are the specification's. Rows after trim use codes found at 27 °C and 1.2 V at the corner's process and
-held at the corner.
+Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run. The cascade is
+simulated as extracted from its layout (Magic, capacitance only, parallel fingers merged by
+`layout/merge.py`), and the other blocks from their schematics with junction areas and estimated
+wire loads. Limits are the specification's. Rows after trim use codes found at 27 °C and 1.2 V at
+the corner's process and held at the corner.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 376.1 mV | 386.1 mV | 361.1 mV |
-| channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 386.1, 386.1 mV | 361.2, 361.2 mV |
-| conformance over 60 dB after trim | at most 1.5 dB | 0.55 dB | 0.61 dB | 0.85 dB |
-| slope | 9.5 to 10.5 mV/dB | 9.79 mV/dB | 9.87 mV/dB | 9.67 mV/dB |
-| intercept against -80 dBFS, codes held | within 1.5 dB | -0.26 dB | +0.55 dB | -0.94 dB |
-| monotonic: smallest 3 dB step | at least 1 mV | 26.4 mV | 25.7 mV | 24.3 mV |
-| Codes found by the trim (slope, tap) | | 10, 18 | 9, 19 | 12, 14 |
-| settling: 20 dB up and down | at most 20 µs | 9.9, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
+| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 374.2 mV | 384.0 mV | 360.6 mV |
+| channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV |
+| conformance over 60 dB after trim | at most 1.5 dB | 0.51 dB | 0.61 dB | 0.83 dB |
+| slope | 9.5 to 10.5 mV/dB | 9.94 mV/dB | 9.81 mV/dB | 9.65 mV/dB |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.22 dB | +0.64 dB | -0.88 dB |
+| monotonic: smallest 3 dB step | at least 1 mV | 26.6 mV | 25.4 mV | 24.2 mV |
+| Codes found by the trim (slope, tap) | | 11, 18 | 9, 19 | 12, 14 |
+| Untrimmed slope and intercept | | 9.36 mV/dB, +0.89 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.43 dB |
+| settling: 20 dB up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
 | slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
-| enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 9.6, 10.5 µs | 12.9, 9.7 µs | 3.2, 11.2 µs |
-| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.098 to 0.123 over the three corners | | |
-| offset_range_samples (project): every sample | within ±0.9 | -0.31 to +0.30 over the three corners | | |
-| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.13, 0.15 mV | 0.27, 0.31 mV | 0.054, 0.052 mV |
-| Reading at -60 dBFS, mid codes | 0.2 V planned | 0.188 V | 0.179 V | 0.201 V |
+| enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs |
+| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.088 | 0.081 | 0.101 |
+| offset_range_samples (project): every sample | within ±0.9 | -0.23 to +0.20 | -0.21 to +0.18 | -0.27 to +0.24 |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.27, 0.23 mV | 0.25, 0.33 mV | 0.035, 0.13 mV |
+| Reading at -60 dBFS after trim | 0.2 V planned | 0.206 V | 0.192 V | 0.209 V |
 | Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.14, 0.13 V | 0.43, 0.34 V |
-| noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 31.6 µVrms | | |
-| supply_current, no input and 0 dBFS | at most 500 µA | 277.0, 282.7 µA | | |
+| noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | |
+| supply_current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | |
 | opamp_phase_margin | at least 60° | 84.4° | 89.1° | 80.1° |
-| offset_loop_phase_margin (high-pass corner) | at least 60° | 76.3° (77 kHz) | 76.6° (80 kHz) | 75.7° (74 kHz) |
+| offset_loop_phase_margin (high-pass corner) | at least 60° | 76.0° (77 kHz) | 76.2° (80 kHz) | 75.4° (74 kHz) |
 | bias_startup, after the ramp and after en | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
 
-The rows judged here are simulated with the cascade's schematic. The cascade is drawn and signed
-off on its own (below), but switching every bench to its extraction costs 2.2 to 3 times the CPU,
-so the switch waits (signoff/pending). On the extraction, run once with `signoff sim`, the sweep
-met its rows at slow_cold and fast_hot (intercept +0.65 and -0.91 dB, conformance 0.62 and
-0.82 dB) and the channel span read 374.0 mV at typical. The rows intercept_trim and
-model_agreement, and the four logic rows, have no bench in CI yet.
+On the cascade's schematic, in the CI run before the switch to the extraction, the same rows read
+within a few tenths of these: conformance 0.55, 0.61 and 0.85 dB, slope 9.79, 9.87 and
+9.67 mV/dB, intercept -0.26, +0.55 and -0.94 dB, and span 376.1, 386.1 and 361.1 mV. The rows
+intercept_trim and model_agreement, and the four logic rows, have no bench in CI yet.
 
 The stretch rows and the open items are listed in `signoff/pending`, which CI prints. The
 intercept holds at the three corners only because Iptat balances the supply sensitivity of the
@@ -79,7 +80,7 @@ untrimmed. The model is to carry the row in CI.
 ![Trimmed law at the three corners](doc/law.png)
 
 The plot is written by `scripts/plot_law.py` (`make plots`, which needs matplotlib) from the
-sweep bench's logs of the last CI run (schematic).
+sweep bench's logs of the last CI run (cascade extracted, other blocks schematic).
 
 ## Set-up and commands
 
@@ -95,8 +96,8 @@ Run the main job, the whole channel with its decoder at the typical corner:
 make channel
 ```
 
-It builds the decoder and the layout, then runs its levels side by side and prints each run as it
-ends. It took 2 minutes 19 seconds on 8 cores, schematic.
+It builds the decoder, draws and extracts the cascade, then runs its levels side by side and prints
+each run as it ends. It took 2 minutes 36 seconds on 8 cores, with the cascade extracted.
 
 Run the tests, as CI does (`.ci/run` installs what is missing, then calls this):
 
@@ -104,8 +105,8 @@ Run the tests, as CI does (`.ci/run` installs what is missing, then calls this):
 make test
 ```
 
-`make test` builds the trim decoder from its SystemVerilog with Yosys and draws the cascade in
-Magic, runs the unit tests of the measurement and trim code, then `signoff run` on each
+`make test` builds the trim decoder from its SystemVerilog with Yosys, draws and extracts the
+cascade in Magic, runs the unit tests of the measurement and trim code, then `signoff run` on each
 configuration in `signoff/`, and prints the open items. `make records` runs the long transistor
 records of `records/lowdex.toml` (options comparison, per-seed trim, drift) and writes them to
 `doc/records`. `make crossings` runs each block's shortest bench once at the crossings of the
@@ -161,6 +162,13 @@ from the same deck on its schematic without wire-load estimates (signoff sim). M
 extraction gives about 3 pF of wiring in all. The plot is written by `layout/plot.py`
 (`make layout-plot`).
 
+For the benches, `make layout` also extracts the cascade in Magic (`layout/extract.tcl`) and
+writes it with its parallel fingers merged and its shorted dummies left out (`layout/merge.py`,
+469 extracted devices to 119, every extracted capacitor kept). signoff matches that netlist
+against the schematic before any bench of `signoff/lowdex.toml` uses it. Magic draws every finger
+as a device of its own, and ngspice pays for each, so the unmerged extraction cost 2.2 to 3 times
+the CPU of the schematic, against about 1.1 times merged (doc/notes/cpu_budget.rst).
+
 ## Benches
 
 | Bench | What it does |
@@ -193,8 +201,8 @@ code, then measures both levels again and picks the tap that puts the two-point 
 
 ## CI
 
-`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 2353 s
-(39 minutes) and 295 CPU minutes, which it prints as its last lines. That is over the 200 CPU
-minutes that would let CI finish within two hours on a 2-core machine, and it stands in
-`signoff/pending`. The benches of signoff/lowdex.toml took 2254 s of that, the planted rectifier
-fault 60 s, and signoff/cascade.toml under a minute.
+`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 1549 s
+(26 minutes) and 189.1 CPU minutes, which it prints as its last lines. The benches of
+signoff/lowdex.toml took 1413 s of that, the planted rectifier fault 91 s, and
+signoff/cascade.toml under a minute. Each command bench keeps two ngspice runs going under
+`signoff run`, which holds the load near the core count (doc/notes/cpu_budget.rst).
