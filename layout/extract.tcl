@@ -1,10 +1,9 @@
-# Extraction of the drawn cascade for the benches: Magic, flat, every coupling capacitor kept, no
-# wire resistance. Run in the folder that receives the .ext files; writes cascade_magic.spice there.
+# Cascade extraction for the benches
 crashbackups stop
 drc off
 if {[catch {
     gds read cascade.gds
-    # flattened first, so that each device keeps its own diffusion areas
+    # Flatten first: extracted in its hierarchy, Magic lumps a net's diffusion into one device.
     load cascade
     flatten -dotoplabels cascade_flat
     load cascade_flat

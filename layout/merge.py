@@ -1,29 +1,10 @@
-"""Cascade netlist for the benches: Magic's extraction with its parallel fingers merged.
-
-Magic writes every drawn finger as its own transistor (432 of them, dummies included), and each
-costs the same CPU in ngspice as a whole device. This writes the same circuit with:
-  - every dummy whose terminals all sit on one net (a transistor or resistor wholly on vss) left out,
-    as lvs drops it; it carries no current and loads no other net;
-  - fingers that share model, gate, bulk, w and l and join the same two nets merged into one
-    device with m = the number of fingers, its drain and source areas and perimeters the fingers'
-    average (each finger's own, turned round where its drain and source are swapped);
-  - every other device, every extracted capacitor and every float resistor kept as Magic wrote it.
-The kit's mismatch model scales a device's threshold and mobility spread by 1/sqrt(m w l), so a
-merged device draws the spread of its fingers' average; only the width and length draws (dw, dl)
-are shared by the fingers instead of drawn for each.
-
-It also names the subcircuit cascade with the schematic's port order, gives every transistor
-pre_layout=0 (the extraction holds its wiring, so the model adds no estimate of its own), writes
-Magic's own net names (a_1_2#) as plain SPICE names, and ties every net that only capacitors touch to
-ground through 1e15 Ohm, so that ngspice finds an operating point.
-
-usage: python3 layout/merge.py EXTRACTED.spice SCHEMATIC.spice MERGED.spice
-"""
+"""Finger merging of the extracted cascade"""
 
 import re
 import sys
 from collections import OrderedDict
 
+USAGE = "usage: python3 layout/merge.py EXTRACTED.spice SCHEMATIC.spice MERGED.spice"
 MOS = re.compile(r"sg13_(lv|hv)_(n|p)mos$")
 AREAS = (("ad", "as"), ("pd", "ps"))
 
@@ -100,9 +81,13 @@ def merge(lines, ports=None):
     if not footer:
         raise ValueError("no .ends: the extraction is cut short")
 
+    # Group the fingers. The kit's mismatch model scales the threshold and mobility spread by
+    # 1/sqrt(m w l), so a merged device draws the spread of its fingers' average; only the dw and
+    # dl draws are shared by its fingers instead of drawn for each.
     groups = OrderedDict()
     dropped = 0
     for name, nodes, model, params in devices:
+        # a dummy wholly on one net carries no current and loads no other net, and lvs drops it too
         if len(set(nodes)) == 1:
             dropped += 1
             continue
@@ -132,6 +117,7 @@ def merge(lines, ports=None):
     out += header[:-1] + [" ".join([".subckt", "cascade", *ports])]
     for key, members in groups.items():
         name, nodes, model, params, _ = members[0]
+        # the extraction holds the wiring, so the model must add no estimate of its own
         if MOS.match(model):
             params.setdefault("pre_layout", "0")
         if len(members) == 1 and not members[0][4]:
@@ -156,6 +142,7 @@ def merge(lines, ports=None):
             out.append(" ".join([fields[0], names[fields[1]], names[fields[2]], *fields[3:]]))
         elif fields and not fields[0].startswith("*"):
             raise ValueError(f"an element that is not read: {line.strip()}")
+    # tie nets that only capacitors touch, or ngspice finds no operating point
     out += [f"rfloat{index} {names[net]} 0 1e15" for index, net in enumerate(floating)]
     out += footer
     return out, len(devices), dropped, len(groups)
@@ -172,5 +159,5 @@ def main(source, schematic, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     main(*sys.argv[1:])
