@@ -127,10 +127,10 @@ changed plan. Each was taken into the plan and the design.
        runs, so a change that breaks the law landed green. A 100 us whole-macro transient took
        26 CPU minutes.
      - Blocks every release
-     - Levels run as separate ngspice processes (the sweep as three runs of seven rising 3 dB
-       steps) from the no-input operating point on a worker pool, long runs simulate the core with
-       the decoder's outputs driven, and each bench's simulator options come from a comparison
-       against the tight setting, repeated on the extracted cascade.
+     - Levels run as separate ngspice processes from the no-input operating point on a worker
+       pool, each level held 25 us, long runs simulate the core with the decoder's outputs driven,
+       and each bench's simulator options come from a comparison against the tight setting,
+       repeated on the extracted cascade.
      - sweep, settle and trims in signoff/lowdex.toml at every corner; doc/notes/sim_options.rst,
        doc/notes/cpu_budget.rst
    * - R15
@@ -166,8 +166,8 @@ changed plan. Each was taken into the plan and the design.
      - channel_ripple has a short bench of its own, and the fault is aimed at it. With the cascade
        drawn, the fault swaps the gates of pair a of every rectifier in the layout script and in
        the schematic alike, so lvs still matches and only the ripple row can catch it.
-     - ripple bench; planted fault rectifier_gates_swapped (33.8 and 41.8 mV at typical, extracted);
-       CI wall time in the README
+     - ripple bench; planted fault rectifier_gates_swapped, caught in CI (33.8 and 41.8 mV at
+       typical, extracted, signoff sim on a patched copy); CI wall time in the README
    * - R20
      - The trim record printed no intercept_error_db, so every sample of intercept_trim was void.
      - Hides intercept_trim misses

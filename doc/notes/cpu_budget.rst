@@ -39,7 +39,7 @@ coupling capacitor, no wire resistance) and layout/merge.py leaves out the 122 d
 wholly on one net and merges the parallel fingers into 119 devices with m, keeping every extracted
 capacitor (3.01 pF in all, the same as Magic's). signoff/lowdex.toml names that netlist as the
 cascade's ``extracted``; signoff matches it against the schematic before any bench uses it. The
-ripple bench then took 111.8 to 120.5 CPU seconds at typical against 104.6 on the schematic, and
+ripple bench (signoff sim) then took 111.8 to 120.5 CPU seconds at typical against 104.6 on the schematic, and
 148.1 at slow_cold against 136.0, and read the same output within 0.03 mV as on signoff's own
 extraction (0.64502 against 0.64499 V at -10 dBFS).
 
@@ -49,16 +49,18 @@ Shorter runs
 Settling. The two 20 dB steps ran 20 us before and 200 us after the step. In the 220 us runs of
 an earlier CI (schematic), the mean over 45 to 50 us already lay within 0.19 mV of the mean over
 215 to 220 us at every corner and in both directions, where 1 dB is about 10 mV. The steps now end
-30 us after the step. At typical on the extraction they settled in 10.16 and 10.31 us with either
+30 us after the step. At typical on the extraction (signoff sim) they settled in 10.16 and 10.31 us with either
 end, 30 or 40 us after the step.
 
 Sweep. The specification holds each level 25 us, so every level stays its own 25 us run from the
 operating point. Runs of seven rising levels in one process were tried as a cheaper route and
-dropped: with 18 us steps they cost 760 CPU s against 1100 at typical, but 18 us is short of the
+dropped: with 18 us steps they cost 760 CPU s against 1100 at typical (a one-off script, not kept,
+that ran both kinds at mid codes on the header and netlist of a ripple bench run of signoff sim,
+extracted), but 18 us is short of the
 specification's 25 us, and with 25 us steps they save only the operating points. They showed a
 limit of the single runs that is worth knowing. At slow_cold a level held 25 us from the operating
 point reads 0.8, 1.2, 1.6 and 2.0 mV lower at -45, -30, -15 and 0 dBFS than the same level held
-60 us (extracted, mid codes), because the output still creeps after the fast settling. That is up
+60 us (extracted, mid codes, the same one-off script), because the output still creeps after the fast settling. That is up
 to 0.2 dB, it grows smoothly with level, so it moves the fitted slope by about 0.3% and leaves the
 conformance nearly untouched, and typical shows no such creep (within 0.4 mV).
 
@@ -76,15 +78,17 @@ runs only the 25 us at 0 dBFS, at the typical setting of the transistor benches.
 
 Load. signoff runs benches and corners side by side, and with four ngspice runs a command bench
 the load reached 15 to 20 on 8 cores. The same runs then took 6 to 24% more CPU than on a quieter
-machine (trims 924 against 788 CPU s at typical, enable 327 against 264, channel 409 against 337).
+machine (at typical, extracted, in the clean-clone CI run against signoff sim of the same bench:
+trims 924 against 788 CPU s, enable 327 against 264, channel 409 against 337).
 In CI each command bench keeps two runs going (``LOWDEX_WORKERS``, set by ``make signoff``), and
 the main job and ``signoff sim`` keep four.
 
 Step size. At typical and fast_hot the transistor benches run with a 20 ns largest step, which the
-comparison on the extraction cleared within 0.028 dB (doc/notes/sim_options.rst). At typical the
-enable bench then took 190 CPU s against 266 with 10 ns, and read the same times within 0.01 us.
+comparison on the extraction cleared within 0.028 dB (doc/notes/sim_options.rst). At typical
+(signoff sim, extracted) the enable bench then took 190 CPU s against 266 with 10 ns, and read the
+same times within 0.01 us.
 
-Clean-clone CI runs on the extraction:
+Clean-clone CI runs on the extraction (``.ci/run``, figures as it printed them):
 
 =========================================================  ========  ==========
 Bench set                                                  Wall (s)  CPU (min)
