@@ -201,7 +201,7 @@ changed plan. Each was taken into the plan and the design.
      - Drift and the per-seed trim as records, short pre-step holds, parallel runs, faults on short
        benches, the extracted cascade with its fingers merged, shorter runs where no row fixes the
        length, options and step size per corner, and two runs a bench under signoff run. The last
-       clean-clone CI took 189.1 CPU minutes and 26 minutes on 8 cores (doc/notes/cpu_budget.rst).
+       clean-clone CI took 186.3 CPU minutes and 25 minutes on 8 cores (doc/notes/cpu_budget.rst).
      - CI's CPU total, printed by .ci/run and recorded in the README
    * - R25
      - A directly connected source sets S1's input common mode, which starves S1's tail at

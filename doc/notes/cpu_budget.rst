@@ -90,10 +90,11 @@ same times within 0.01 us.
 
 Clean-clone CI runs on the extraction (``.ci/run``, figures as it printed them):
 
-=========================================================  ========  ==========
-Bench set                                                  Wall (s)  CPU (min)
-=========================================================  ========  ==========
-Grouped sweep with 18 us steps, four runs a bench           1711      207.8
-One 25 us run a level, two runs a bench                     1672      205.5
-The same with a 20 ns largest step at typical and fast_hot  1549      189.1
-=========================================================  ========  ==========
+============================================================  ========  ==========
+Bench set                                                     Wall (s)  CPU (min)
+============================================================  ========  ==========
+Grouped sweep with 18 us steps, four runs a bench             1711      207.8
+One 25 us run a level, two runs a bench                       1672      205.5
+The same with a 20 ns largest step at typical and fast_hot    1549      189.1
+The same, with notes added only (the last run)                1520      186.3
+============================================================  ========  ==========

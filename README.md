@@ -41,21 +41,21 @@ the corner's process and held at the corner.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 374.2 mV | 384.0 mV | 360.6 mV |
+| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 374.3 mV | 384.0 mV | 360.6 mV |
 | channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV |
-| conformance over 60 dB after trim | at most 1.5 dB | 0.51 dB | 0.61 dB | 0.83 dB |
-| slope | 9.5 to 10.5 mV/dB | 9.94 mV/dB | 9.81 mV/dB | 9.65 mV/dB |
-| intercept against -80 dBFS, codes held | within 1.5 dB | -0.22 dB | +0.64 dB | -0.88 dB |
+| conformance over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB |
+| slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.22 dB | +0.64 dB | -0.87 dB |
 | monotonic: smallest 3 dB step | at least 1 mV | 26.6 mV | 25.4 mV | 24.2 mV |
 | Codes found by the trim (slope, tap) | | 11, 18 | 9, 19 | 12, 14 |
-| Untrimmed slope and intercept | | 9.36 mV/dB, +0.89 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.43 dB |
+| Untrimmed slope and intercept | | 9.35 mV/dB, +0.87 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.41 dB |
 | settling: 20 dB up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
 | slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
 | enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs |
 | offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.088 | 0.081 | 0.101 |
 | offset_range_samples (project): every sample | within ±0.9 | -0.23 to +0.20 | -0.21 to +0.18 | -0.27 to +0.24 |
-| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.27, 0.23 mV | 0.25, 0.33 mV | 0.035, 0.13 mV |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.32, 0.23 mV | 0.25, 0.33 mV | 0.14, 0.094 mV |
 | Reading at -60 dBFS after trim | 0.2 V planned | 0.206 V | 0.192 V | 0.209 V |
 | Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.14, 0.13 V | 0.43, 0.34 V |
 | noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | |
@@ -201,8 +201,8 @@ code, then measures both levels again and picks the tap that puts the two-point 
 
 ## CI
 
-`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 1549 s
-(26 minutes) and 189.1 CPU minutes, which it prints as its last lines. The benches of
-signoff/lowdex.toml took 1413 s of that, the planted rectifier fault 91 s, and
+`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 1520 s
+(25 minutes) and 186.3 CPU minutes, which it prints as its last lines. The benches of
+signoff/lowdex.toml took 1398 s of that, the planted rectifier fault 74 s, and
 signoff/cascade.toml under a minute. Each command bench keeps two ngspice runs going under
 `signoff run`, which holds the load near the core count (doc/notes/cpu_budget.rst).
