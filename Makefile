@@ -19,6 +19,14 @@ channel: all
 	  tail --pid=$$sim -n +1 -F $(CHANNEL_OUT)/spec/channel/typical_vcm_0.6/command.log 2>/dev/null | sed -u 's/^/  /' & \
 	  wait $$sim
 
+# trim decoder testbench in Icarus, then the decoder through the stock OpenROAD flow (about
+# 2 minutes on two threads); the flow's GDS, databases and logs stay in build/flow
+.PHONY: logic flow
+logic: rtl
+	$(PYTHON) -m benches.logic
+flow: rtl
+	$(PYTHON) -m benches.flow --out build/flow
+
 # measurement and trim code
 unit:
 	$(PYTHON) -m pytest -q tests

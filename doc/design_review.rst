@@ -68,8 +68,8 @@ checked here by the shortest simulation that shows them, where a part existed to
        can't pass. With no clock the flow has no timed path.
      - Breaks the logic rows
      - en gates every decoder output; the flow gets a virtual clock with input and output delays.
-     - rtl/trim_decoder.sv gates every output; the logic bench and flow are not built yet
-       (signoff/pending)
+     - logic bench: reset test with en low and the codes x or z, on the RTL and the synthesised
+       netlist; flow bench: worst slack against the virtual clock vclk at the slow and fast corners
    * - R9
      - Measuring the tap direction by transient at 32 codes makes trims the longest run.
      - Degrades CI time

@@ -8,7 +8,10 @@ SUMMARY_FIELDS = ("view", "vectors", "reset_checks", "failures")
 FLOW_LINE = re.compile(r"^flow (\S+)(?: (\S+) (\S+))? = (\S+)$")
 FLOW_CORNERS = ("slow", "fast")
 FLOW_CHECKS = ("setup", "hold")
-FLOW_COUNTS = ("drc", "antenna", "unrouted")
+FLOW_VIOLATIONS = ("drc", "antenna", "unrouted")
+FLOW_COUNTS = (*FLOW_VIOLATIONS, "untimed")
+# OpenSTA gives a slack of about 1e30 where no path is constrained
+UNTIMED_SLACK = 1e20
 
 
 class LogicError(ValueError):
@@ -80,13 +83,15 @@ def read_flow_report(text):
             slack = float(value)
         except ValueError:
             raise LogicError(f"slack {' '.join(key)} is {value!r}, not a number") from None
-        if not math.isfinite(slack):
+        if not math.isfinite(slack) or abs(slack) >= UNTIMED_SLACK:
             raise LogicError(f"slack {' '.join(key)} is {value!r}, so no path was timed")
         if worst is None or slack < worst[0]:
             worst = (slack, key)
-    violations = 0
     for name, value in counts.items():
         if not value.isdigit():
             raise LogicError(f"{name} count is {value!r}, not a count")
-        violations += int(value)
+        counts[name] = int(value)
+    if counts["untimed"]:
+        raise LogicError(f"{counts['untimed']} ports lie on no timed path, so the slack leaves them out")
+    violations = sum(counts[name] for name in FLOW_VIOLATIONS)
     return worst[0], worst[1], violations

@@ -67,7 +67,8 @@ the corner's process and held at the corner.
 On the cascade's schematic, in the CI run before the switch to the extraction, the same rows read
 within a few tenths of these: conformance 0.55, 0.61 and 0.85 dB, slope 9.79, 9.87 and
 9.67 mV/dB, intercept -0.26, +0.55 and -0.94 dB, and span 376.1, 386.1 and 361.1 mV. The rows
-intercept_trim and model_agreement, and the four logic rows, have no bench in CI yet.
+intercept_trim and model_agreement have no bench in CI yet. The four logic rows are under
+Trim decoder below.
 
 The stretch rows and the open items are listed in `signoff/pending`, which CI prints. The
 intercept holds at the three corners only because Iptat balances the supply sensitivity of the
@@ -85,8 +86,8 @@ sweep bench's logs of the last CI run (cascade extracted, other blocks schematic
 ## Set-up and commands
 
 The machine needs the tools of the `chip` image: ngspice 45, Yosys with read_slang, Icarus Verilog,
-Magic, KLayout with its Python module ($PYTHON_EXE), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with pytest, and `signoff`, the project's sign-off command. `signoff` is a tool that this project
+Magic, KLayout with its Python module ($PYTHON_EXE), OpenROAD with the stock flow under
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff` is a tool that this project
 needs and does not contain. Its verdict is its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -198,6 +199,78 @@ lengths are argued in doc/notes/cpu_budget.rst.
 and an intercept code. It sets the slope code from the slope at mid codes, since the DAC is linear in
 code, then measures both levels again and picks the tap that puts the two-point line's zero at
 -80 dBFS. A missing, non-finite or falling reading raises `TrimError`.
+
+## Trim decoder
+
+The decoder (`rtl/trim_decoder.sv`) is static logic. `make rtl` synthesises it with Yosys to sg13g2
+cells, and the one run writes both the SPICE netlist that the transistor benches simulate
+(`build/rtl/trim_decoder.spice`) and the gate-level Verilog of the same netlist
+(`build/rtl/trim_decoder_syn.v`).
+
+| Port | Direction | While en is high | While en is low |
+|---|---|---|---|
+| en | in | | |
+| icpt[4:0] | in | intercept code | ignored, may be unknown |
+| slope[3:0] | in | slope code | ignored, may be unknown |
+| tap[31:0] | out | tap[icpt] high, every other tap low | all low |
+| sl[3:0] | out | equal to slope | all low |
+| pd | out | low | high, which stops both bias generators |
+
+### Testbench
+
+Run `make logic`. It compiles `benches/trim_decoder_tb.sv` with Icarus (`iverilog -g2012`) twice,
+once with the RTL and once with the synthesised netlist and the kit's cell models, and runs each.
+Every combination of en and both codes (1024 vectors) is checked against the testbench's own
+reference. The reset test then holds en low while the codes are x, z, one bit x over every value
+of the other bits, and x just after an enabled state (4611 checks). Any output that is unknown,
+floating or not at its disabled value counts as a failure. The bench prints `failures`, summed
+over both runs, and `vectors`, the smaller of the two counts. A compile error, a missing file or a
+run without its summary line stops the bench with an error.
+
+Note that Icarus ignores a write at an unknown index, so in the RTL run an ungated `tap[icpt]`
+still reads 0 with unknown codes. The netlist run finds that slip, because the cell models carry
+the x through.
+
+### Flow
+
+Run `make flow`. `benches/flow.py` runs the stock OpenROAD flow (`$FLOW_HOME`, platform
+ihp-sg13g2, `flow/config.mk`) on the synthesised netlist in `build/flow` with two threads, then
+`flow/report.tcl` reads the routed result. The flow's GDS, databases and logs stay there and are
+never committed.
+
+The decoder has no clock, so `flow/trim_decoder.sdc` gives it a virtual clock (vclk, 10 ns) with
+2 ns input and output budgets, which times every path from the code pins to the tap switches and
+the slope DAC. Inputs are driven by sg13g2_buf_1 and outputs carry 10 fF. Timing is derated by
+0.95 early and 1.05 late. The flow repairs at the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
+Liberty corners with a 0.1 ns hold margin. The die is 140 µm square around a 100 µm core, because
+the power ring needs that much. Routing tracks follow the cells' pitches (0.48 and 0.42 µm), fill
+cells are placed without decaps, and OR_SEED is 1.
+
+The report times the final database with its OpenRCX parasitics at both corners and prints the
+worst setup and hold slack of each. It also counts ports on no timed path, which must be none or
+the bench fails, design rule markers from the detailed router's checker on the final layout,
+antenna violations and signal nets without wire. The bench prints `worst_slack_ns` and
+`violations`, the sum of the three counts. The kit's KLayout DRC and LVS decks were not run on
+the decoder's GDS.
+
+### Results
+
+These figures come from `signoff sim signoff/lowdex.toml logic` and `flow` at the typical corner
+(the rows take no corners), run on 8 shared cores.
+
+| Row or figure | Limit | Value |
+|---|---|---|
+| logic_bench: failures, RTL and netlist | at most 0 | 0 |
+| logic_vectors | at least 1024 | 1024 in each run |
+| Reset checks | | 4611 in each run, none failed |
+| Slack at the slow corner, setup and hold | | 4.54, 4.35 ns |
+| Slack at the fast corner, setup and hold | | 5.42, 4.14 ns |
+| logic_slack: worst of the four | at least 0 ns | 4.14 ns (hold, fast) |
+| logic_route: DRC markers, antenna violations, unrouted nets | at most 0 | 0 (0, 0, 0) |
+| Planted fault decoder_wrong_tap (codes 17 and 18 swapped) | logic_bench fails | 64 failures, 32 in each run |
+
+The logic bench takes about 2 s. The flow took 104 s of wall time and about 1.8 CPU minutes
+(user 88 s, system 20 s), most of it in detailed routing and the clock tree step.
 
 ## CI
 
