@@ -13,7 +13,7 @@ create_clock -name $clk_name -period $clk_period
 set_input_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_inputs]
 set_output_delay [expr {$clk_period * $clk_io_pct}] -clock $clk_name [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-# Each tap drives one small NMOS switch gate and each slope bit a DAC switch, a few fF with wiring
+# Each output drives one switch or clamp gate of at most about 5 fF, plus its wiring
 set_load 0.01 [all_outputs]
 
 # Derate

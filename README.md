@@ -214,7 +214,7 @@ cells, and the one run writes both the SPICE netlist that the transistor benches
 | slope[3:0] | in | slope code | ignored, may be unknown |
 | tap[31:0] | out | tap[icpt] high, every other tap low | all low |
 | sl[3:0] | out | equal to slope | all low |
-| pd | out | low | high, which stops both bias generators |
+| pd | out | low | high, which clamps rssi to vss |
 
 ### Testbench
 
@@ -270,7 +270,7 @@ These figures come from `signoff sim signoff/lowdex.toml logic` and `flow` at th
 | Planted fault decoder_wrong_tap (codes 17 and 18 swapped) | logic_bench fails | 64 failures, 32 in each run |
 
 The logic bench takes about 2 s. The flow took 104 s of wall time and about 1.8 CPU minutes
-(user 88 s, system 20 s), most of it in detailed routing and the clock tree step.
+(user 88 s, system 20 s).
 
 ## CI
 
