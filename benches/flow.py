@@ -8,6 +8,7 @@ import sys
 import time
 from pathlib import Path
 
+from benches.logic import CELL_MODELS, BenchError, simulate
 from measure.logic import LogicError, read_flow_report
 
 CONFIG = Path("flow/config.mk").resolve()
@@ -72,6 +73,15 @@ def main():
     slack, (corner, check), violations = read_flow_report(report.read_text())
     print(f"flow: worst slack is {check} at the {corner} corner")
 
+    # The flow buffers the ports and may resize cells, so the routed netlist gets the testbench too
+    routed = folder / "results/ihp-sg13g2/trim_decoder/base/6_final.v"
+    print("flow: testbench on the routed netlist", flush=True)
+    counts = simulate("routed", [routed, CELL_MODELS / "sg13g2_stdcell.v", CELL_MODELS / "sg13g2_udp.v"],
+                      folder)
+    if counts["failures"]:
+        raise FlowError(f"the routed netlist fails the testbench: {counts['failures']} failures "
+                        f"in {counts['vectors']} vectors and {counts['reset_checks']} reset checks")
+
     print(f"worst_slack_ns = {slack:.4f}")
     print(f"violations = {violations}")
 
@@ -79,5 +89,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (FlowError, LogicError, OSError) as error:
+    except (FlowError, BenchError, LogicError, OSError) as error:
         sys.exit(f"flow: {error}")

@@ -249,8 +249,10 @@ cells are placed without decaps, and OR_SEED is 1.
 The report times the final database with its OpenRCX parasitics at both corners and prints the
 worst setup and hold slack of each. It also counts ports on no timed path, which must be none or
 the bench fails, design rule markers from the detailed router's checker on the final layout,
-antenna violations and signal nets without wire. The bench prints `worst_slack_ns` and
-`violations`, the sum of the three counts. The kit's KLayout DRC and LVS decks were not run on
+antenna violations and signal nets without wire. The flow buffers every port, so the routed
+netlist (`6_final.v`, 100 cells against 50 from synthesis) then runs the same testbench, and any
+failure there stops the bench with an error. The bench prints `worst_slack_ns` and `violations`,
+the sum of the three counts. The kit's KLayout DRC and LVS decks were not run on
 the decoder's GDS.
 
 ### Results
@@ -267,10 +269,11 @@ These figures come from `signoff sim signoff/lowdex.toml logic` and `flow` at th
 | Slack at the fast corner, setup and hold | | 5.42, 4.14 ns |
 | logic_slack: worst of the four | at least 0 ns | 4.14 ns (hold, fast) |
 | logic_route: DRC markers, antenna violations, unrouted nets | at most 0 | 0 (0, 0, 0) |
+| Routed netlist in the testbench | no failure | 1024 vectors and 4611 reset checks, none failed |
 | Planted fault decoder_wrong_tap (codes 17 and 18 swapped) | logic_bench fails | 64 failures, 32 in each run |
 
-The logic bench takes about 2 s. The flow took 104 s of wall time and about 1.8 CPU minutes
-(user 88 s, system 20 s).
+The logic bench takes about 2 s. The last flow run took 104 s of wall time and 1.9 CPU minutes
+(user 94 s, system 20 s), with the testbench on the routed netlist.
 
 ## CI
 
