@@ -34,8 +34,9 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing
-# The platform's tracks miss the cell grid, so every routing layer gets the cells' pitches
+# The platform's tracks miss the cell grid, so Metal1 to Metal5 get the cells' pitches
 export MAKE_TRACKS = $(DECODER_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(DECODER_FLOW)/fastroute.tcl
+# Fill without decap cells, which break rule M1.b of the kit's DRC deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export OR_SEED = 1

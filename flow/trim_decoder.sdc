@@ -4,6 +4,8 @@ current_design trim_decoder
 # Virtual clock
 # The decoder is static and has no clock. A virtual clock with input and output budgets times
 # every path from the code pins to the tap switches and the slope DAC, so that slack is reported.
+# The codes are set once on the tester and en rises once a packet, so 10 ns is far shorter than
+# any use needs.
 set clk_name vclk
 set clk_period 10.0
 set clk_io_pct 0.2
