@@ -252,13 +252,14 @@ the bench fails, design rule markers from the detailed router's checker on the f
 antenna violations and signal nets without wire. The flow buffers every port, so the routed
 netlist (`6_final.v`, 100 cells against 50 from synthesis) then runs the same testbench, and any
 failure there stops the bench with an error. The bench prints `worst_slack_ns` and `violations`,
-the sum of the three counts. The kit's KLayout DRC and LVS decks were not run on
-the decoder's GDS.
+the sum of the three counts. The kit's KLayout DRC deck (`run_drc.py --no_density
+--disable_extra_rules --mp=2`) was run once outside CI on the GDS of `make flow` and found no
+violation. It is not in CI, since it took 3 CPU minutes. LVS was not run on the decoder.
 
 ### Results
 
-These figures come from `signoff sim signoff/lowdex.toml logic` and `flow` at the typical corner
-(the rows take no corners), run on 8 shared cores.
+These figures come from `signoff sim signoff/lowdex.toml logic` and `flow` at the typical corner,
+the only one that the four rows name, run on 8 shared cores. They are not from a CI run.
 
 | Row or figure | Limit | Value |
 |---|---|---|
