@@ -1,0 +1,7 @@
+"""Tester trim tool entry"""
+
+import sys
+
+from .tool import main
+
+sys.exit(main())
