@@ -38,10 +38,14 @@ test: unit signoff
 clean:
 	rm -rf build
 
-# datasheet plot from the last signoff run's sweep logs
+# datasheet plots from a signoff run's logs, and the layout from the GDS of the same checkout
+PLOT_RUN ?= build/signoff/lowdex
 .PHONY: plots
 plots:
-	$(PYTHON) scripts/plot_law.py doc/law.png build/signoff/lowdex
+	@test -d $(PLOT_RUN)/spec || { echo "plots: $(PLOT_RUN)/spec missing; run make test, or set PLOT_RUN to a signoff run folder"; exit 1; }
+	@mkdir -p build/plots
+	@$(KLAYOUT_PYTHON) layout/plot.py $(PLOT_RUN)/../../layout/cascade.gds build/plots/layout_raw.png
+	@$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --layout-image build/plots/layout_raw.png
 
 # long transistor records, kept in doc/records (hours of CPU); trim and drift are typical only
 RECORD_BENCHES ?= options trim drift

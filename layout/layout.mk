@@ -29,7 +29,9 @@ layout:
 	    { tail -n 20 extract.log; echo "layout: extraction failed, see $(LAYOUT_BUILD)/ext/extract.log"; exit 1; }
 	@$(PYTHON) layout/merge.py $(LAYOUT_BUILD)/ext/cascade_magic.spice $(LAYOUT_BUILD)/cascade_lvs.spice $(LAYOUT_BUILD)/cascade_merged.spice
 
-# picture of the drawn cascade for the documents
+# picture of the drawn cascade for the documents, titled with its commit
 .PHONY: layout-plot
 layout-plot: layout
-	@$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_BUILD)/cascade.gds doc/layout.png
+	@mkdir -p build/plots
+	@$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_BUILD)/cascade.gds build/plots/layout_raw.png
+	@$(PYTHON) scripts/plot_datasheet.py --only layout --layout-image build/plots/layout_raw.png --layout-gds $(LAYOUT_BUILD)/cascade.gds

@@ -1,0 +1,117 @@
+"""Datasheet plot inputs"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from benches.chip import label
+from measure.law import SWEEP_LEVELS_DBFS
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "scripts" / "plot_datasheet.py")
+plot = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(plot)
+
+EXTRACTED_CELLS = "* The cells of bench sweep\n* cascade, extracted by the project\n* cascade\n.subckt cascade a b\n.ends\n"
+
+
+def sweep_run(tmp_path, corners=plot.CORNERS, spoil=None):
+    """A run folder whose sweep logs hold a 10 mV/dB line with its zero at -80 dBFS."""
+    for corner in corners:
+        folder = tmp_path / "spec" / "sweep" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(EXTRACTED_CELLS)
+        lines = [f"reading_{label(level)}_v = {0.010 * (level + 80):.6f}" for level in SWEEP_LEVELS_DBFS]
+        if spoil:
+            lines = spoil(lines)
+        (folder / "command.log").write_text("sweeping 21 levels\n" + "\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_law_from_a_straight_line(tmp_path):
+    print("three corners of a straight 10 mV/dB law")
+    run = sweep_run(tmp_path)
+    plot.plot_law(run, "test run", tmp_path / "law.png")
+    assert (tmp_path / "law.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (lambda lines: lines[:-1], "reading_p0_v missing"),
+    (lambda lines: lines[:5] + ["reading_m45_v = nan"] + lines[6:], "reading_m45_v is nan"),
+    (lambda lines: lines[:5] + ["reading_m45_v = 0.35O"] + lines[6:], "not a number"),
+    (lambda lines: lines + [lines[0]], "printed 2 times"),
+])
+def test_spoilt_sweep_log_fails(tmp_path, spoil, reason):
+    print(f"spoilt sweep log: {reason}")
+    run = sweep_run(tmp_path, spoil=spoil)
+    with pytest.raises(plot.PlotError, match=reason):
+        plot.plot_law(run, "test run", tmp_path / "law.png")
+    assert not (tmp_path / "law.png").exists()
+
+
+def test_missing_corner_fails(tmp_path):
+    print("a run without slow_cold")
+    run = sweep_run(tmp_path, corners=("typical", "fast_hot"))
+    with pytest.raises(plot.PlotError, match="missing"):
+        plot.plot_law(run, "test run", tmp_path / "law.png")
+
+
+def test_netlist_kind(tmp_path):
+    print("netlist named from the cells that signoff wrote")
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CELLS)
+    assert plot.netlist_kind(tmp_path) == "cascade extracted, other blocks schematic"
+    (tmp_path / "cells.spice").write_text("* The cells of bench stage\n* lim_stage\n.subckt lim_stage a\n.ends\n")
+    assert plot.netlist_kind(tmp_path) == "schematic"
+    (tmp_path / "model.sp").write_text("* model deck\n.control\npre_osdi lowdex.osdi\n.endc\n")
+    assert plot.netlist_kind(tmp_path) == "model"
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(plot.PlotError, match="cells.spice: missing"):
+        plot.netlist_kind(tmp_path)
+
+
+# the committed record: its summary line gives -1.5909 to 3.1869 dB untrimmed and -0.6152 to -0.1576 dB after
+def test_record_seeds_match_its_summary():
+    print("doc/records/trim.typical.txt, 20 seeds")
+    seeds, made_by, kind = plot.seeds_from_record(ROOT / "doc" / "records" / "trim.typical.txt")
+    assert len(seeds) == 20
+    assert min(before for before, _ in seeds) == pytest.approx(-1.5909)
+    assert max(before for before, _ in seeds) == pytest.approx(3.1869)
+    assert min(after for _, after in seeds) == pytest.approx(-0.6152)
+    assert max(after for _, after in seeds) == pytest.approx(-0.1576)
+    assert made_by == "make record at commit eed650d"
+    assert kind == "schematic"
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (lambda text: text.replace("intercept_error_db = -0.2762\n", "", 1), "no intercept_error_db"),
+    (lambda text: text.replace("intercept_error_db = -0.2762", "intercept_error_db = x", 1), "not a number"),
+    (lambda text: text.replace("of commit eed650d", "of a commit", 1), "names no commit"),
+    (lambda text: text.split("# Every figure printed")[0], "Every figure printed"),
+])
+def test_spoilt_record_fails(tmp_path, spoil, reason):
+    print(f"spoilt trim record: {reason}")
+    record = tmp_path / "trim.typical.txt"
+    record.write_text(spoil((ROOT / "doc" / "records" / "trim.typical.txt").read_text()))
+    with pytest.raises(plot.PlotError, match=reason):
+        plot.seeds_from_record(record)
+
+
+def test_trim_bench_folders_need_every_seed(tmp_path):
+    print("trim bench with 19 of 20 sample folders")
+    for seed in range(1, 20):
+        folder = tmp_path / "spec" / "trim" / f"typical_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(EXTRACTED_CELLS)
+        (folder / "command.log").write_text("untrimmed_intercept_error_db = 1.0\nintercept_error_db = -0.2\n")
+    with pytest.raises(plot.PlotError, match="19 sample folders"):
+        plot.seeds_from_run(tmp_path)
+
+    # the twentieth seed completes it
+    folder = tmp_path / "spec" / "trim" / "typical_sample_20"
+    folder.mkdir()
+    (folder / "cells.spice").write_text(EXTRACTED_CELLS)
+    (folder / "command.log").write_text("untrimmed_intercept_error_db = 2.5\nintercept_error_db = 0.3\n")
+    seeds, kind = plot.seeds_from_run(tmp_path)
+    assert len(seeds) == 20 and seeds[-1] == (2.5, 0.3)
+    assert kind == "cascade extracted, other blocks schematic"
