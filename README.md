@@ -79,14 +79,19 @@ untrimmed. The model is to carry the row in CI.
 
 ![Trimmed law at the three corners](doc/law.png)
 
-The plot is written by `scripts/plot_law.py` (`make plots`, which needs matplotlib) from the
+The plot is written by `scripts/plot_datasheet.py` (`make plots`, which needs matplotlib) from the
 sweep bench's logs of the last CI run (cascade extracted, other blocks schematic).
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the full tables: pins, operating
+conditions, every electrical figure with the run and netlist it comes from, the input interface
+and enable time, the trim procedure as the tester runs it with its tool, and the plots of the law,
+the trim codes, the seed spread, settling and the layout.
 
 ## Set-up and commands
 
 The machine needs the tools of the `chip` image: ngspice 45, Yosys with read_slang, Icarus Verilog,
 Magic, KLayout with its Python module ($PYTHON_EXE), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with pytest, and `signoff`, the project's sign-off command. `signoff` is a tool that this project
+with pytest and matplotlib, and `signoff`, the project's sign-off command. `signoff` is a tool that this project
 needs and does not contain. Its verdict is its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
@@ -106,7 +111,7 @@ make test
 ```
 
 `make test` builds the trim decoder from its SystemVerilog with Yosys, draws and extracts the
-cascade in Magic, runs the unit tests of the measurement and trim code, then `signoff run` on each
+cascade in Magic, runs the unit tests of the measurement, trim and plot code, then `signoff run` on each
 configuration in `signoff/`, and prints the open items. `make records` runs the long transistor
 records of `records/lowdex.toml` (options comparison, per-seed trim, drift) and writes them to
 `doc/records`. `make crossings` runs each block's shortest bench once at the crossings of the
@@ -114,16 +119,8 @@ specification's ranges (doc/crossings.rst).
 
 ## Input interface
 
-The pins inp and inn are coupled on chip by 30 pF cap_cmim a side into the cascade's own 50 kΩ
-rppd bias, so the source's common mode and DC offset never reach S1. The high-pass corner is near
-110 kHz and the loss at 2 MHz about 0.2 dB, which the trim takes out. A source is connected
-directly, at any common mode from 0.2 to 1.0 V. The channel bench runs at 0.6 V at every corner and
-at both ends of that range at slow_cold and fast_hot (row channel_common_mode). Each pin presents
-30 pF in series with about 0.75 pF, plus the 50 kΩ bias, to the source.
-
-After en rises, the output comes within 1 dB of its final value in 12.9 µs at most (row
-enable_time). While en is low, the offset integrator is held at its balance level, so it starts
-at zero correction (doc/notes/enable_start.rst).
+The pins inp and inn are coupled on chip, so a source is connected directly at any common mode
+from 0.2 to 1.0 V. The datasheet gives the input load, the high-pass corner and the enable time.
 
 ## Blocks
 
@@ -159,8 +156,8 @@ LVS match and its own gain row at the three corners. In the last CI run the casc
 114,440 µm², and its extracted gain from the coupled input to S6 read 62.8, 65.8 and 59.2 dB at
 typical, slow_cold and fast_hot (row cascade_gain, 54 to 66 dB), against 62.9, 65.9 and 59.3 dB
 from the same deck on its schematic without wire-load estimates (signoff sim). Magic's C-only
-extraction gives about 3 pF of wiring in all. The plot is written by `layout/plot.py`
-(`make layout-plot`).
+extraction gives about 3 pF of wiring in all. The plot is rendered by `layout/plot.py` and titled
+by `scripts/plot_datasheet.py` (`make layout-plot`, or `make plots` for the GDS of a run's checkout).
 
 For the benches, `make layout` also extracts the cascade in Magic (`layout/extract.tcl`) and
 writes it with its parallel fingers merged and its shorted dummies left out (`layout/merge.py`,
@@ -198,6 +195,11 @@ lengths are argued in doc/notes/cpu_budget.rst.
 and an intercept code. It sets the slope code from the slope at mid codes, since the DAC is linear in
 code, then measures both levels again and picks the tap that puts the two-point line's zero at
 -80 dBFS. A missing, non-finite or falling reading raises `TrimError`.
+
+On the tester, `python3 -m trim` replays the same procedure on the passes read from a file or
+standard input, prints the codes and the untrimmed and trimmed figures as JSON, and names the
+codes of the next pass while the trim is unfinished. The datasheet gives its input format, exit
+codes and an example session.
 
 ## CI
 
