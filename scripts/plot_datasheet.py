@@ -221,7 +221,7 @@ def seeds_from_record(path):
     if "# Every figure printed" not in lines:
         raise PlotError(f"{path}: no '# Every figure printed' section")
 
-    # each seed prints its untrimmed error, then its error after trim
+    # pair each seed's untrimmed error with the error after trim that follows it
     seeds, untrimmed = [], None
     for number, line in enumerate(lines[lines.index("# Every figure printed") + 1:], lines.index("# Every figure printed") + 2):
         match = FIGURE.match(line)
@@ -297,7 +297,7 @@ def plot_settle(run, label_text, output):
             if times[-1] < BEFORE_S + AFTER_S - 1e-9:
                 raise PlotError(f"{path.parent / f'step_{name}.txt'}: ends at {times[-1] * 1e6:.1f} us")
 
-            # ripple over the window that gives the final value
+            # print the ripple over the window that gives the final value
             tail = [value for time, value in zip(times, volts) if time >= BEFORE_S + AFTER_S - 5e-6]
             print(f"plot: settle {corner} {name}: {settle_us:.1f} us, ripple over the last 5 us "
                   f"{(max(tail) - min(tail)) * 1e3:.2f} mV peak to peak", flush=True)

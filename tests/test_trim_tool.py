@@ -166,3 +166,22 @@ def test_blank_input_asks_for_the_first_pass():
     code, report, _ = tool(stdin="# nothing measured yet\n\n")
     assert code == 3
     assert report["next"] == {"slope_code": 8, "intercept_code": 16}
+
+
+def test_nominal_device_repeats_mid_codes():
+    print("nominal device, trimmed in two passes at the mid codes")
+    code, report, errors = tool(CASES / "trim_nominal.txt")
+    assert code == 0, errors
+    assert (report["slope_code"], report["intercept_code"]) == (8, 16)
+    assert report["passes_used"] == 2
+    assert report["residual_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+# transistor-level passes from the sweep bench's log give the bench's own codes
+@pytest.mark.parametrize("corner, codes", [("slow_cold", (9, 19)), ("fast_hot", (12, 14))])
+def test_sweep_bench_passes(corner, codes):
+    print(f"passes of the sweep bench's trim at {corner}")
+    code, report, errors = tool(CASES / f"trim_sweep_{corner}.txt")
+    assert code == 0, errors
+    assert (report["slope_code"], report["intercept_code"]) == codes
+    assert report["passes_used"] == 3

@@ -166,7 +166,7 @@ def run(lines, log):
         line = usable[replay.used - 1].line if replay.used else 0
         errors.append((line, str(error)))
 
-    # passes left over once the trim has finished
+    # refuse passes left over once the trim has finished
     if result is not None:
         for given in usable[replay.used:]:
             errors.append((given.line, f"pass {usable.index(given) + 1} given after the trim finished in {result.measurements} passes"))
@@ -189,14 +189,18 @@ def run(lines, log):
                    for line, message in sorted(errors)],
     }
 
-    # what the passes used so far give, when the procedure stopped early
-    if usable and replay.used:
+    # report what the passes so far give, also when the procedure stopped early
+    if replay.used:
         slope, intercept = line_through(usable[0].readings())
         report["untrimmed_slope_mv_db"] = _rounded(slope * 1e3)
         report["untrimmed_intercept_dbfs"] = _rounded(intercept)
         report["untrimmed_intercept_error_db"] = _rounded(intercept - TARGET_INTERCEPT_DBFS)
+
+    # The procedure takes its second pass at the slope code it has chosen, which holds from then on.
     if len(replay.asked) > 1:
         report["slope_code"] = replay.asked[1][0]
+
+    # take the codes and the last two-point line from a finished trim
 
     if result is not None:
         report.update({
@@ -227,7 +231,7 @@ def main(argv=None, stdin=None, stdout=None, stderr=None):
     except SystemExit as exit_:
         return exit_.code
 
-    # read every line before any judgement
+    # read every line before judging any
     try:
         if options.readings == "-":
             lines = stdin.read().splitlines()
