@@ -16,7 +16,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from benches.chip import label  # noqa: E402
+from benches.chip import IF_HZ, label  # noqa: E402
 from benches.settle import AFTER_S, BEFORE_S, STEPS  # noqa: E402
 from measure.law import SWEEP_LEVELS_DBFS, LawError, fit_line  # noqa: E402
 from measure.settle import SettleError, read_columns  # noqa: E402
@@ -277,6 +277,22 @@ def plot_trim_spread(run, label_text, record, source, output):
     save(figure, output)
 
 
+def tone_mv(times, volts, start, stop, frequency, points=5000):
+    """Peak of one tone over [start, stop], from the waveform interpolated onto an even grid."""
+    if times[0] > start or times[-1] < stop:
+        raise PlotError(f"the waveform does not cover {start * 1e6:g} to {stop * 1e6:g} us")
+    index, real, imaginary = 0, 0.0, 0.0
+    for step in range(points):
+        moment = start + (step + 0.5) * (stop - start) / points
+        while times[index + 1] < moment:
+            index += 1
+        share = (moment - times[index]) / (times[index + 1] - times[index])
+        value = volts[index] + share * (volts[index + 1] - volts[index])
+        real += value * math.cos(2 * math.pi * frequency * moment)
+        imaginary += value * math.sin(2 * math.pi * frequency * moment)
+    return 2 * math.hypot(real, imaginary) / points * 1e3
+
+
 # rssi after the 20 dB steps
 def plot_settle(run, label_text, output):
     traces, kinds = [], set()
@@ -299,8 +315,11 @@ def plot_settle(run, label_text, output):
 
             # print the ripple over the window that gives the final value
             tail = [value for time, value in zip(times, volts) if time >= BEFORE_S + AFTER_S - 5e-6]
+            first, second = (tone_mv(times, volts, BEFORE_S + AFTER_S - 5e-6, BEFORE_S + AFTER_S, harmonic * IF_HZ)
+                             for harmonic in (1, 2))
             print(f"plot: settle {corner} {name}: {settle_us:.1f} us, ripple over the last 5 us "
-                  f"{(max(tail) - min(tail)) * 1e3:.2f} mV peak to peak", flush=True)
+                  f"{(max(tail) - min(tail)) * 1e3:.2f} mV peak to peak, {first:.2f} mV peak at 2 MHz, "
+                  f"{second:.2f} mV peak at 4 MHz", flush=True)
             traces.append((corner, name, settle_us, [(time - BEFORE_S) * 1e6 for time in times], volts,
                            [(value - final) / volts_per_db for value in volts]))
 

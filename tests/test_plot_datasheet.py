@@ -115,3 +115,18 @@ def test_trim_bench_folders_need_every_seed(tmp_path):
     seeds, kind = plot.seeds_from_run(tmp_path)
     assert len(seeds) == 20 and seeds[-1] == (2.5, 0.3)
     assert kind == "cascade extracted, other blocks schematic"
+
+
+def test_tone_of_a_known_waveform():
+    print("0.5 mV at 2 MHz and 2 mV at 4 MHz on 0.7 V, sampled unevenly")
+    times, moment = [], 0.0
+    while moment <= 6.01e-6:
+        times.append(moment)
+        moment += 7e-9 if len(times) % 3 else 2e-9
+    volts = [0.7 + 0.5e-3 * plot.math.sin(2 * plot.math.pi * 2e6 * t) + 2e-3 * plot.math.cos(2 * plot.math.pi * 4e6 * t)
+             for t in times]
+    assert plot.tone_mv(times, volts, 1e-6, 6e-6, 2e6) == pytest.approx(0.5, rel=0.01)
+    assert plot.tone_mv(times, volts, 1e-6, 6e-6, 4e6) == pytest.approx(2.0, rel=0.01)
+    assert plot.tone_mv(times, volts, 1e-6, 6e-6, 6e6) < 0.01
+    with pytest.raises(plot.PlotError, match="does not cover"):
+        plot.tone_mv(times, volts, 1e-6, 7e-6, 2e6)

@@ -49,9 +49,9 @@ Every figure below names the run that made it in its Source column:
 | D | `signoff sim records/lowdex.toml drift --corner typical` (doc/records/drift.typical.txt) | schematic, cells before the final PTAT current and pedestal |
 
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss with worst-case passives, 1.08 V,
--20 °C) and fast_hot (ff with best-case passives, 1.32 V, 85 °C). Figures after trim use the codes found at 27 °C
-and 1.2 V at the corner's process, then held at the corner. Limits are the specification's, or
-the project's own where marked.
+-20 °C) and fast_hot (ff with best-case passives, 1.32 V, 85 °C). Figures after trim use the
+codes found at 27 °C and 1.2 V at the corner's process, then held at the corner. Limits are the
+specification's, or the project's own where marked.
 
 | Parameter | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -88,10 +88,11 @@ trim again at the operating temperature.
 
 ![Trimmed law and its error at three corners](law.png)
 
-The settling waveforms of source A carry ripple at twice the IF. Over the last 5 µs of each step
-run it is 5.0 to 5.6 mV peak to peak at 0 dBFS and 3.6 to 3.7 mV at -20 dBFS at the three corners
-(printed by `make plots` from the waveforms). The 2 MHz row above counts only the component at the
-IF. Average rssi over at least one IF cycle (0.5 µs) when you sample it.
+The output carries ripple at twice the IF, as a full-wave detector does. Over the last 5 µs of
+the settling runs of source A, rssi holds 2.2 to 2.4 mV peak at 4 MHz at 0 dBFS (5.0 to 5.6 mV
+peak to peak) and 1.5 to 1.6 mV peak at -20 dBFS at the three corners, against at most 0.04 mV
+at 2 MHz (printed by `make plots` from the waveforms). The 2 MHz row above counts only the
+component at the IF. Average rssi over whole IF cycles when you sample it.
 
 ![Settling after 20 dB steps](settle.png)
 
