@@ -173,21 +173,21 @@ line that parsed appears under `given`. Repeat the refused pass and run the tool
 | slope_code, intercept_code | the codes to hold at the pins (slope_code is known after the first pass, intercept_code at the end) |
 | untrimmed_slope_mv_db, untrimmed_intercept_dbfs, untrimmed_intercept_error_db | the two-point line at mid codes |
 | slope_mv_db, intercept_dbfs, residual_db | the two-point line of the last pass, and its zero against -80 dBFS |
-| at_limit | true when either code stopped at the end of its range |
+| at_limit | true when the procedure wanted a code beyond the end of its range |
 | passes_used | passes replayed |
 | next | codes of the pass to measure next, or null |
 | given | every pass that parsed, with its line number |
 | errors | every refused line with its number, text and reason |
 
-A part whose code ends at its limit is outside the trim range. `residual_db` then shows how far
-its two-point line misses -80 dBFS.
+A part with `at_limit` true lies outside the trim range, and `residual_db` shows how far its
+two-point line misses -80 dBFS.
 
 ### Running the trim pass by pass
 
 With no passes the tool asks for the mid codes, so a tester script can loop until the status is
 no longer 3. In the sketch below, `set_codes` and `measure` stand for your tester's own calls.
 
-```sh
+```bash
 : > passes.txt
 while python3 -m trim passes.txt > trim.json; [ $? -eq 3 ]; do
   read slope icpt < <(python3 -c 'import json; n = json.load(open("trim.json"))["next"]; print(n["slope_code"], n["intercept_code"])')
