@@ -221,13 +221,16 @@ class Channel:
             raise SimulationError(f"ngspice run {name} wrote no waveform; see {self.folder / (name + '.log')}")
         return path
 
-    def levels(self, name, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, hold=HOLD_S, conditions=None):
-        """Output averaged over whole IF cycles in the last 5 us of each level, held in turn."""
+    def levels(self, name, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, hold=HOLD_S, conditions=None,
+               average=AVERAGE_S):
+        """Output averaged over whole IF cycles at the end of each level (the last 5 us), held in turn."""
+        if not 0 < average <= hold:
+            raise SimulationError(f"average of {average * 1e6:g} us does not fit a hold of {hold * 1e6:g} us")
         schedule = [(index * hold, dbfs) for index, dbfs in enumerate(levels_dbfs)]
         measures = {}
         for index in range(len(levels_dbfs)):
             end = (index + 1) * hold
-            measures[f"level{index}"] = f"avg v(rssi) from={end - AVERAGE_S:.9e} to={end:.9e}"
+            measures[f"level{index}"] = f"avg v(rssi) from={end - average:.9e} to={end:.9e}"
         values = self.transient(name, schedule, hold * len(levels_dbfs), measures, slope_code, intercept_code, conditions)
         return [values[key] for key in measures]
 

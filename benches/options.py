@@ -14,7 +14,12 @@ SETTINGS = {
     "trap_2e4": ("reltol=2e-4 method=trap", "10n"),
     "trap_3e4": ("reltol=3e-4 method=trap", "10n"),
     "trap_3e4_20n": ("reltol=3e-4 method=trap", "20n"),
+    "trap_3e4_30n": ("reltol=3e-4 method=trap", "30n"),
+    "trap_3e4_40n": ("reltol=3e-4 method=trap", "40n"),
     "trap_1e3": ("reltol=1e-3 method=trap", "10n"),
+    "trap_3e4_20n_trtol14": ("reltol=3e-4 method=trap trtol=14", "20n"),
+    "trap_5e4_20n": ("reltol=5e-4 method=trap", "20n"),
+    "gear_2e4_trtol14": ("reltol=2e-4 method=gear trtol=14", "10n"),
 }
 
 

@@ -8,8 +8,10 @@ from benches.chip import MID_INTERCEPT, MID_SLOPE, WORKERS, Channel, bench_optio
 from measure.law import reversals
 from trim import CAL_LEVELS_DBFS, line_through
 
-# each level held 6 us, the same for every code: the direction needs no settled value
-LEVEL_HOLD_S = 6e-6
+# each level held 3 us and read over its last four IF cycles, the same for every code: the
+# direction needs no settled value
+LEVEL_HOLD_S = 3e-6
+LEVEL_AVERAGE_S = 2e-6
 TAP_LEVEL_DBFS = -30.0
 # The level settles 15 us from the operating point; what it still creeps adds the same to every tap
 # step. A tap moves only Vref, which the output follows through the op-amp in well under 0.5 us, so
@@ -57,11 +59,12 @@ def slope_from_pins(channel):
 def slope_from_levels(channel, code):
     """Slope between the two calibration levels, held in turn in one run from the operating point.
 
-    The output is still well short of its settled value after 6 us at each, so these slopes read
-    low, but every code sees the same dynamics and they serve the direction only. One run for both
+    The output is still well short of its settled value after 3 us at each, so these slopes read
+    about half the settled slope, but every code sees the same dynamics and they serve the direction only. One run for both
     levels halves the operating points and netlist reads, which cost about 4.5 s a run.
     """
-    volts = channel.levels(f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S)
+    volts = channel.levels(f"slope_code{code}", CAL_LEVELS_DBFS, code, MID_INTERCEPT, LEVEL_HOLD_S,
+                           average=LEVEL_AVERAGE_S)
     slope, _ = line_through(dict(zip(CAL_LEVELS_DBFS, volts)))
     return volts, slope
 

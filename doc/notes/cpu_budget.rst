@@ -65,9 +65,12 @@ to 0.2 dB, it grows smoothly with level, so it moves the fitted slope by about 0
 conformance nearly untouched, and typical shows no such creep (within 0.4 mV).
 
 Code directions. The taps settle 15 us at -30 dBFS and then hold each of the 32 codes 1 us, read
-over the last IF cycle. Each slope code is one run that holds -50 and then -10 dBFS for 6 us each,
-which halves the operating points. Both serve the direction only, and every code sees the same
-dynamics.
+over the last IF cycle. Each slope code is one run that holds -50 and then -10 dBFS for 3 us each,
+read over the last four IF cycles of each, which halves the operating points. Both serve the
+direction only, and every code sees the same dynamics. With 6 us holds the slopes read about 79%
+of the settled slope; with 3 us they read about half (4.42 to 6.42 mV/dB over the 16 codes at
+slow_cold, extracted, signoff sim), still in 16 even steps of 0.12 to 0.14 mV/dB, and the bench
+took 582 CPU s at slow_cold against 918 in the last CI run.
 
 Other benches. The channel bench at the two ends of the source common mode reads the span on the
 analog core with the decoder's outputs driven at mid codes, since the decoder never sees the

@@ -97,6 +97,33 @@ CPU, against about 60% with a 10 ns step, so those corners run with 20 ns. The s
 made with the bench set to ``python3 -m benches.options tight trap_3e4_20n``, at a lighter load
 than the first, so compare CPU within one run.
 
+Larger steps and a looser truncation test
+-----------------------------------------
+
+With every level on the extraction already at about 200 CPU s for five levels, three more ways to
+cut the step count were compared against the tight setting in the same way (``signoff sim`` of
+the options bench, five levels each, extracted, mid codes):
+
+=========  ==========================  =====  =======  ====================================
+Corner     Setting                     Worst  CPU      Result
+                                       (dB)   (s)
+=========  ==========================  =====  =======  ====================================
+typical    trap 3e-4, 20 ns            0.028  202      the setting in use
+typical    trap 3e-4, 30 ns            0.047  206      no saving
+typical    trap 3e-4, 40 ns            0.060  204      no saving, past 0.05 dB
+fast_hot   trap 3e-4, 20 ns            0.019  236      the setting in use
+fast_hot   trap 3e-4, 30 ns            0.015  223      6% saving
+fast_hot   trap 3e-4, 40 ns            0.015  235      no saving
+typical    trap 3e-4, 20 ns, trtol 14  fail            stalled at -30 and -10 dBFS
+typical    trap 5e-4, 20 ns            fail            stalled at -30 and -10 dBFS
+slow_cold  gear 2e-4                   0.031  254      the setting in use
+slow_cold  gear 2e-4, trtol 14         0.072  203      past 0.05 dB
+=========  ==========================  =====  =======  ====================================
+
+The largest step no longer binds past 20 ns, because the truncation test sets the step through
+the limiting stages' edges, and loosening that test either stalls trap or moves the readings past
+0.05 dB. None of these settings is used.
+
 Repeating the comparison
 ------------------------
 
