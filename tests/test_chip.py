@@ -161,3 +161,29 @@ def test_threshold_deck_missing_bias_fails():
 
     with pytest.raises(KeyError):
         threshold_deck("header.spice", {"vdd": 1.2, "vbr": 0.41, "isum": 0.62})
+
+
+class WindowChannel(Channel):
+    """A channel that records the measures of its transient instead of running ngspice."""
+
+    def __init__(self):
+        super().__init__(folder="/nonexistent", header="h", netlist="n")
+
+    def transient(self, name, schedule, stop, measures, *args, **kwargs):
+        self.schedule, self.stop, self.measures = schedule, stop, measures
+        return {key: 0.0 for key in measures}
+
+
+def test_levels_read_the_end_of_each_hold():
+    channel = WindowChannel()
+    channel.levels("slope", [-50.0, -10.0], hold=3e-6, average=2e-6)
+    assert channel.schedule == [(0.0, -50.0), (3e-6, -10.0)]
+    assert channel.stop == pytest.approx(6e-6)
+    assert channel.measures["level0"] == "avg v(rssi) from=1.000000000e-06 to=3.000000000e-06"
+    assert channel.measures["level1"] == "avg v(rssi) from=4.000000000e-06 to=6.000000000e-06"
+
+
+@pytest.mark.parametrize("average", [5e-6, 0.0, -1e-6])
+def test_average_outside_the_hold_fails(average):
+    with pytest.raises(SimulationError):
+        WindowChannel().levels("slope", [-50.0, -10.0], hold=3e-6, average=average)
