@@ -202,8 +202,12 @@ class Channel:
 
     def transient(self, name, schedule, stop, measures, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, conditions=None,
                   saves=("v(rssi)",), extra=(), code_pins=None):
-        """One transient from the no-input operating point; measures maps a name to the text of its .meas after 'tran NAME'."""
-        lines = self._preamble(f"lowdex {name}", slope_code, intercept_code, conditions, code_pins) + self._source(schedule, stop)
+        """One transient from the no-input operating point; measures maps a name to the text of its .meas after 'tran NAME'.
+
+        With schedule None the source stays quiet at its common mode for the whole run.
+        """
+        source = self._quiet_source() if schedule is None else self._source(schedule, stop)
+        lines = self._preamble(f"lowdex {name}", slope_code, intercept_code, conditions, code_pins) + source
         lines += list(extra)
         lines += [f".save {' '.join(saves)}", f".tran {self.max_step} {stop:.9e} 0 {self.max_step}"]
         lines += [f".meas tran {key} {text}" for key, text in measures.items()]

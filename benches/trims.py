@@ -20,12 +20,15 @@ TAP_SETTLE_S = 15e-6
 TAP_HOLD_S = 1e-6
 TAP_READ_S = 0.5e-6
 EDGE_S = 10e-9
+DAC_SETTLE_S = 1e-6
+DAC_HOLD_S = 0.5e-6
+DAC_READ_S = 0.2e-6
 
 
-def stepped_pins(codes, start, hold, vdd, slope_code=MID_SLOPE):
-    """Pin sources that hold the slope code and step the intercept pins through codes, one every hold after start."""
-    lines = [f"v{name} {name} 0 {value * vdd}" for name, value in bits(slope_code, 4, "slope")]
-    for bit in range(4, -1, -1):
+def stepped_bus(prefix, width, codes, start, hold, vdd):
+    """PWL sources that step a code bus of pins through codes, one every hold after start."""
+    lines = []
+    for bit in range(width - 1, -1, -1):
         level = (codes[0] >> bit) & 1
         points = [f"0 {level * vdd}"]
         for index, code in enumerate(codes[1:], 1):
@@ -34,8 +37,20 @@ def stepped_pins(codes, start, hold, vdd, slope_code=MID_SLOPE):
                 edge = start + index * hold
                 points += [f"{edge:.9e} {level * vdd}", f"{edge + EDGE_S:.9e} {new * vdd}"]
                 level = new
-        lines.append(f"vicpt{bit} icpt{bit} 0 pwl({' '.join(points)})")
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
     return lines
+
+
+def stepped_pins(codes, start, hold, vdd, slope_code=MID_SLOPE):
+    """Pin sources that hold the slope code and step the intercept pins through codes, one every hold after start."""
+    lines = [f"v{name} {name} 0 {value * vdd}" for name, value in bits(slope_code, 4, "slope")]
+    return lines + stepped_bus("icpt", 5, codes, start, hold, vdd)
+
+
+def stepped_slope_pins(codes, start, hold, vdd, intercept_code=MID_INTERCEPT):
+    """Pin sources that hold the intercept code and step the slope pins through codes, one every hold after start."""
+    lines = [f"v{name} {name} 0 {value * vdd}" for name, value in bits(intercept_code, 5, "icpt")]
+    return lines + stepped_bus("slope", 4, codes, start, hold, vdd)
 
 
 def tap_direction(channel, vdd):
@@ -51,9 +66,22 @@ def tap_direction(channel, vdd):
     return [values[f"code{index}"] for index in range(len(codes))]
 
 
-def slope_from_pins(channel):
-    """Rectifier tail bias vbr, which follows the slope DAC current, at every slope code set at the pins."""
-    return channel.slope_points("slope_dac", list(range(16)), MID_INTERCEPT)
+def slope_from_pins(channel, vdd):
+    """Rectifier tail bias vbr, which follows the slope DAC current, at every slope code stepped at the pins.
+
+    The run has no input and vbr follows a code change within a few tens of nanoseconds, so each code
+    is held 0.5 us in one transient in place of an operating point per code. At slow_cold the
+    readings lay within 0.03 mV of the operating points', against steps of 1.7 to 2.2 mV.
+    """
+    codes = list(range(16))
+    stop = DAC_SETTLE_S + len(codes) * DAC_HOLD_S
+    measures = {}
+    for index in range(len(codes)):
+        end = DAC_SETTLE_S + (index + 1) * DAC_HOLD_S
+        measures[f"code{index}"] = f"avg v(xdut.xcore.vbr) from={end - DAC_READ_S:.9e} to={end:.9e}"
+    pins = stepped_slope_pins(codes, DAC_SETTLE_S, DAC_HOLD_S, vdd)
+    values = channel.transient("slope_dac", None, stop, measures, code_pins=pins, saves=("v(xdut.xcore.vbr)",))
+    return [values[f"code{index}"] for index in range(len(codes))]
 
 
 def slope_from_levels(channel, code):
@@ -75,12 +103,12 @@ def main(mode):
     core = Channel(core=True, options=bench_options())
 
     # start the two decoder runs, then the slope levels behind them
-    print(f"stepping 32 intercept codes at {TAP_LEVEL_DBFS:g} dBFS and 16 slope codes from operating points, through the decoder"
+    print(f"stepping 32 intercept codes at {TAP_LEVEL_DBFS:g} dBFS and 16 slope codes with no input, through the decoder"
           + ("" if mode == "pins" else f", and 16 slope codes at {CAL_LEVELS_DBFS[0]:g} and {CAL_LEVELS_DBFS[1]:g} dBFS on the core"),
           flush=True)
     with concurrent.futures.ThreadPoolExecutor(WORKERS + 2) as pool:
         taps = pool.submit(tap_direction, pins, vdd)
-        dac = pool.submit(slope_from_pins, pins)
+        dac = pool.submit(slope_from_pins, pins, vdd)
         levels = [pool.submit(slope_from_levels, core, code) for code in range(16)] if mode != "pins" else []
         outputs, tails, slopes = taps.result(), dac.result(), [job.result() for job in levels]
 

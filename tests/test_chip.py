@@ -187,3 +187,50 @@ def test_levels_read_the_end_of_each_hold():
 def test_average_outside_the_hold_fails(average):
     with pytest.raises(SimulationError):
         WindowChannel().levels("slope", [-50.0, -10.0], hold=3e-6, average=average)
+
+
+def ramp_integrals(peak, creep, start=15e-6, window=5e-6, steps=20000):
+    """Integrals over window from start of a 2 MHz ripple riding on a ramp of creep volts per second."""
+    omega = 2 * math.pi * 2e6
+    middle = start + window / 2
+    sine = cosine = ramp = 0.0
+    for index in range(steps):
+        time = start + (index + 0.5) * window / steps
+        value = 0.5 + creep * (time - middle) + peak * math.sin(omega * time + 0.4)
+        sine += value * math.sin(omega * time) * window / steps
+        cosine += value * math.cos(omega * time) * window / steps
+        ramp += value * (time - middle) * window / steps
+    return sine, cosine, ramp
+
+
+@pytest.mark.parametrize("creep", [1e3, -1e3, 0.0])
+def test_ripple_on_a_ramp(creep):
+    from benches.ripple import ripple_mv
+
+    sine, cosine, ramp = ramp_integrals(0.0005, creep)
+    assert ripple_mv(sine, cosine, ramp, 15e-6) == pytest.approx(0.5, rel=0.01)
+
+
+def test_ramp_alone_reads_no_ripple():
+    from benches.ripple import ripple_mv
+
+    sine, cosine, ramp = ramp_integrals(0.0, 1e3)
+    assert ripple_mv(sine, cosine, ramp, 15e-6) < 0.005
+
+    # without its correction the same ramp reads 2 creep / omega, 0.16 mV
+    assert ripple_mv(sine, cosine, 0.0, 15e-6) == pytest.approx(2e3 / (2 * math.pi * 2e6) * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("window", [4.9e-6, 0.0])
+def test_window_of_part_cycles_fails(window):
+    from benches.ripple import ripple_mv
+
+    with pytest.raises(ValueError):
+        ripple_mv(0.0, 0.0, 0.0, 15e-6, window)
+
+
+def test_garbled_ramp_fails():
+    from benches.ripple import ripple_mv
+
+    with pytest.raises(ValueError):
+        ripple_mv(0.0, 0.0, math.nan, 15e-6)
