@@ -234,3 +234,18 @@ def test_garbled_ramp_fails():
 
     with pytest.raises(ValueError):
         ripple_mv(0.0, 0.0, math.nan, 15e-6)
+
+
+# every slope code read back from the pins, most significant bit on slope3, the tap held
+def test_stepped_slope_pins_count_up():
+    from benches.trims import stepped_slope_pins
+
+    codes = list(range(16))
+    lines = stepped_slope_pins(codes, 1e-6, 0.5e-6, 1.08, intercept_code=16)
+    assert "vicpt4 icpt4 0 1.08" in lines and "vicpt0 icpt0 0 0.0" in lines
+    pins = {line.split()[0]: line for line in lines if line.startswith("vslope")}
+    assert len(pins) == 4
+    for index, code in enumerate(codes):
+        time = 1e-6 + (index + 0.5) * 0.5e-6
+        read = sum((pin_level(pins[f"vslope{bit}"], time) > 0.54) << bit for bit in range(4))
+        assert read == code
