@@ -12,17 +12,18 @@ FULL_SWING_FROM_S = 2e-6
 FULL_SWING_HOLD_S = 12e-6
 
 # rectifier gates over their drains, R0 on the coupled input and R6 on the last stage
+# nodes of the analog core, which the full-swing run reaches as xdut.NODE
 OVERDRIVE = {
-    "r0": "max(v(xdut.xcore.cinp),v(xdut.xcore.cinn))-v(xdut.xcore.isum)",
-    "r6": "max(v(xdut.xcore.s6p),v(xdut.xcore.s6n))-v(xdut.xcore.isum)",
+    "r0": "max(v(xdut.cinp),v(xdut.cinn))-v(xdut.isum)",
+    "r6": "max(v(xdut.s6p),v(xdut.s6n))-v(xdut.isum)",
 }
-REST_NODES = ("vdd", "xdut.xcore.vbr", "xdut.xcore.isum", "xdut.xcore.cinp", "xdut.xcore.cinn", "xdut.xcore.s6p", "xdut.xcore.s6n")
-REPLICAS = {"r0": ("rectifier_in", "xdut.xcore.cinp", "xdut.xcore.cinn"), "r6": ("rectifier", "xdut.xcore.s6p", "xdut.xcore.s6n")}
+REST_NODES = ("vdd", "xdut.vbr", "xdut.isum", "xdut.cinp", "xdut.cinn", "xdut.s6p", "xdut.s6n")
+REPLICAS = {"r0": ("rectifier_in", "xdut.cinp", "xdut.cinn"), "r6": ("rectifier", "xdut.s6p", "xdut.s6n")}
 SMALL_DEVICES = ("xmas", "xmbs")
 
 
 def node_name(node):
-    return node.replace("xdut.xcore.", "").replace(".", "_")
+    return node.replace("xdut.", "").replace(".", "_")
 
 
 def replica_cell(cell):
@@ -72,6 +73,8 @@ def full_swing_run(channel):
     """Rectifier gates over drains at full swing, and the biases at the operating point for the threshold copy.
 
     The gates swing fully as soon as the input couples in, long before the output settles, so this run is short.
+    It runs on the analog core with the decoder's outputs driven at mid codes, since the decoder
+    does not bear on the gates.
     """
     measures, extra, saves = {}, [], []
     for name, expression in OVERDRIVE.items():
@@ -96,10 +99,11 @@ def main():
     print(f"channel at {corner}, source common mode {common_mode:g} V, {'with the decoder' if nominal else 'the core at mid codes'}: "
           f"{len(levels)} runs of {HOLD_S * 1e6:g} us "
           f"at {', '.join(f'{dbfs:g}' for dbfs in levels)} dBFS"
-          + (f", and {FULL_SWING_HOLD_S * 1e6:g} us at {FULL_SWING_DBFS:g} dBFS for the gate margin" if nominal else "")
+          + (f", and {FULL_SWING_HOLD_S * 1e6:g} us at {FULL_SWING_DBFS:g} dBFS on the core for the gate margin" if nominal else "")
           + ", side by side", flush=True)
+    core = Channel(core=True, options=bench_options(), common_mode=common_mode) if nominal else channel
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        swing = pool.submit(full_swing_run, channel) if nominal else None
+        swing = pool.submit(full_swing_run, core) if nominal else None
         jobs = {dbfs: pool.submit(level_run, channel, dbfs) for dbfs in levels}
         runs = {dbfs: job.result() for dbfs, job in jobs.items()}
         full = swing.result() if swing else None
@@ -114,15 +118,20 @@ def main():
     if full:
         rest = {key[len("rest_"):]: value for key, value in full.items() if key.startswith("rest_")}
         print("reading rectifier thresholds at the operating point", flush=True)
-        text = channel._run("thresholds", threshold_deck(channel.header, rest))
+        text = core._run("thresholds", threshold_deck(core.header, rest))
         names = [f"vth_{name}_{device}" for name in REPLICAS for device in SMALL_DEVICES]
-        thresholds = channel._values(text, names, channel.folder / "thresholds.log")
+        thresholds = core._values(text, names, core.folder / "thresholds.log")
         for name in REPLICAS:
             threshold = min(thresholds[f"vth_{name}_{device}"] for device in SMALL_DEVICES)
             print(f"vth_{name}_v = {threshold:.4f}")
             print(f"gate_over_drain_{name}_v = {full[f'over_{name}']:.4f}")
             print(f"gate_margin_{name}_v = {threshold - full[f'over_{name}']:.4f}")
-    channel.report()
+
+    # runs of both channels
+    used = [channel] if core is channel else [channel, core]
+    print(f"ngspice_runs = {sum(each.runs for each in used)}")
+    print(f"tight_reruns = {sum(each.reruns for each in used)}")
+    print(f"cpu_s = {sum(each.cpu_seconds for each in used):.1f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -106,8 +106,11 @@ class Channel:
     def _top_file(self):
         with self._count:
             if self._top is None:
+                # Write by rename, since a second channel in the same folder may be reading it.
                 self._top = self.folder / "lowdex_top.spice"
-                self._top.write_text(top_netlist(self.netlist.read_text()))
+                partial = self.folder / f"lowdex_top.{os.getpid()}.{id(self)}.tmp"
+                partial.write_text(top_netlist(self.netlist.read_text()))
+                partial.replace(self._top)
         return self._top
 
     def _preamble(self, title, slope_code, intercept_code, conditions, code_pins=None):
