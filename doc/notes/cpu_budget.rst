@@ -74,7 +74,11 @@ took 582 CPU s at slow_cold against 918 in the last CI run.
 
 Other benches. The channel bench at the two ends of the source common mode reads the span on the
 analog core with the decoder's outputs driven at mid codes, since the decoder never sees the
-source, and its run at -60 dBFS, which no row reads, is gone. The enable bench takes its final
+source, and its run at -60 dBFS, which no row reads, is gone. Its 12 us run at 0 dBFS for the
+rectifier gate margin also runs on the core, and at slow_cold it read the same margins to 0.1 mV
+in 38 CPU s against 94 with the decoder. The slope DAC's direction at the pins is one transient
+with no input that holds each code 0.5 us (34 CPU s at slow_cold against 89 for an operating
+point per code). The enable bench takes its final
 value from a 25 us run on the core, which is a level exactly as the sweep holds it, and watches the
 output for 25 us after en. The supply bench takes the idle current from the operating point and
 runs only the 25 us at 0 dBFS, at the typical setting of the transistor benches.
