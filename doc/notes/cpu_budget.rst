@@ -83,6 +83,12 @@ value from a 25 us run on the core, which is a level exactly as the sweep holds 
 output for 25 us after en. The supply bench takes the idle current from the operating point and
 runs only the 25 us at 0 dBFS, at the typical setting of the transistor benches.
 
+Operating points. Each transient starts from an operating point that ngspice finds by gmin
+stepping, about 2 of the 2.6 CPU s of a core operating point at typical. Starting it from the node
+voltages of one earlier operating point (.nodeset, from wrnodev) cut that to about 0.4 s, but in
+the ripple bench at typical (signoff sim) the two runs then took 92 CPU s against 82, the
+readings moved by up to 24 uV and the ripple by 0.09 mV, so it was not kept.
+
 Load. signoff runs benches and corners side by side, and with four ngspice runs a command bench
 the load reached 15 to 20 on 8 cores. The same runs then took 6 to 24% more CPU than on a quieter
 machine (at typical, extracted, in the clean-clone CI run against signoff sim of the same bench:
