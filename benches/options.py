@@ -20,6 +20,7 @@ SETTINGS = {
     "trap_3e4_20n_trtol14": ("reltol=3e-4 method=trap trtol=14", "20n"),
     "trap_5e4_20n": ("reltol=5e-4 method=trap", "20n"),
     "gear_2e4_trtol14": ("reltol=2e-4 method=gear trtol=14", "10n"),
+    "gear_2e4_20n": ("reltol=2e-4 method=gear", "20n"),
 }
 
 

@@ -20,7 +20,7 @@ vicpt0 icpt0 0 0
 
 * 2 MHz source at 0.6 V common mode, 1 kOhm a leg
 * full scale from the start: the idle current is the operating point's, and 0 dBFS is read over
-* 20 to 25 us, after the bias and the output have settled
+* 10 to 15 us, after the bias has settled and the output is within 4% of its step
 vamplitude envelope 0 2.000000e-01
 bsourcep sourcep 0 v=0.6+0.5*v(envelope)*sin(2*pi*2e6*time)
 bsourcen sourcen 0 v=0.6-0.5*v(envelope)*sin(2*pi*2e6*time)
@@ -42,8 +42,8 @@ op
 let idle_ua = -i(vsupply) * 1e6
 echo "idle_ua = $&idle_ua"
 echo "idd_ua = $&idle_ua"
-tran 10n 25u 0 10n
-meas tran full avg i(vsupply) from=20u to=25u
+tran 20n 15u 0 20n
+meas tran full avg i(vsupply) from=10u to=15u
 let full_ua = -full * 1e6
 echo "full_scale_ua = $&full_ua"
 echo "idd_ua = $&full_ua"

@@ -15,9 +15,10 @@ LEVEL_AVERAGE_S = 2e-6
 TAP_LEVEL_DBFS = -30.0
 # The level settles 15 us from the operating point; what it still creeps adds the same to every tap
 # step. A tap moves only Vref, which the output follows through the op-amp in well under 0.5 us, so
-# each code is held 1 us and read over the last IF cycle of it.
+# each code is held 0.75 us and read over the last IF cycle of it. A shorter hold also leaves less
+# of that creep in each step, which would otherwise hide a reversed step.
 TAP_SETTLE_S = 15e-6
-TAP_HOLD_S = 1e-6
+TAP_HOLD_S = 0.75e-6
 TAP_READ_S = 0.5e-6
 EDGE_S = 10e-9
 DAC_SETTLE_S = 1e-6

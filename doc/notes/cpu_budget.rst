@@ -81,7 +81,7 @@ with no input that holds each code 0.5 us (34 CPU s at slow_cold against 89 for 
 point per code). The enable bench takes its final
 value from a 25 us run on the core, which is a level exactly as the sweep holds it, and watches the
 output for 25 us after en. The supply bench takes the idle current from the operating point and
-runs only the 25 us at 0 dBFS, at the typical setting of the transistor benches.
+runs 15 us at 0 dBFS, read over its last 5 us, at the typical setting of the transistor benches (trap at reltol 3e-4, 20 ns).
 
 Operating points. Each transient starts from an operating point that ngspice finds by gmin
 stepping, about 2 of the 2.6 CPU s of a core operating point at typical. Starting it from the node

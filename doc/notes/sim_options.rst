@@ -118,6 +118,7 @@ typical    trap 3e-4, 20 ns, trtol 14  fail            stalled at -30 and -10 dB
 typical    trap 5e-4, 20 ns            fail            stalled at -30 and -10 dBFS
 slow_cold  gear 2e-4                   0.031  254      the setting in use
 slow_cold  gear 2e-4, trtol 14         0.072  203      past 0.05 dB
+slow_cold  gear 2e-4, 20 ns                   same     no saving at -60 to -30 dBFS
 =========  ==========================  =====  =======  ====================================
 
 The largest step no longer binds past 20 ns, because the truncation test sets the step through
