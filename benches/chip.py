@@ -163,18 +163,22 @@ class Channel:
             self.runs += 1
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        notes = self.folder / f"{name}.err"
         deck.write_text("\n".join(lines + [".end", ""]))
+
+        # keep stderr apart, since its notes can land inside a buffered line of measures
         with _SLOTS:
             started = time.monotonic()
-            with open(log, "w") as out:
-                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+            with open(log, "w") as out, open(notes, "w") as err:
+                process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=out, stderr=err)
                 _, status, usage = os.wait4(process.pid, 0)
                 process.returncode = os.waitstatus_to_exitcode(status)
             wall = time.monotonic() - started
         cpu = usage.ru_utime + usage.ru_stime
         with self._count:
             self.cpu_seconds += cpu
-        text = log.read_text(errors="replace")
+        output = log.read_text(errors="replace")
+        text = output + notes.read_text(errors="replace")
         options_line = f".options {self.options}"
         if "timestep too small" in text.lower() and self.options != TIGHT_OPTIONS and options_line in lines:
             # trap can stall where gear does not, so such a run is repeated at the tight setting
@@ -186,9 +190,10 @@ class Channel:
             return self._run(f"{name}_tight", tight)
         if process.returncode != 0 or FATAL.search(text):
             found = FATAL.search(text)
-            raise SimulationError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit {process.returncode}'}); see {log}")
+            raise SimulationError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit {process.returncode}'}); "
+                                  f"see {log} and {notes}")
         self.log(f"{name}: done, {wall:.0f} s wall, {cpu:.0f} CPU s")
-        return text
+        return output
 
     @staticmethod
     def _values(text, names, log):

@@ -11,5 +11,7 @@ Fix. The bench also integrates rssi times the time from the middle of the window
 ramp's slope, and takes the ramp's share out of both integrals (``ripple_mv`` in
 benches/ripple.py, with tests of a ripple on a rising and a falling ramp). At typical
 (signoff sim, extracted) it then read 0.028 and 0.096 mV, and printed the creep as 0.73 and
-0.86 mV/us. The run stays 20 us long. A 12 us run was tried and read 0.25 and 0.21 mV, because the
+0.86 mV/us. Later runs of the same bench, which differed only in how the operating point was
+found, read 0.17 to 0.25 mV, so below about 0.3 mV this figure is the simulator's resolution at the
+bench's setting (trap at reltol 3e-4), not the circuit's ripple. The run stays 20 us long. A 12 us run was tried and read 0.25 and 0.21 mV, because the
 output still bends there at 10 to 11 mV/us, and a straight line does not take a bend out.
