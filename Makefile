@@ -9,6 +9,7 @@ all: rtl
 
 include rtl/rtl.mk
 include layout/layout.mk
+include models/model.mk
 
 # typical-corner channel, following the bench's log as it runs
 CHANNEL_OUT := build/channel
