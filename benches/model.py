@@ -11,9 +11,9 @@ import time
 from benches.chip import (AVERAGE_S, COMMON_MODE_V, HOLD_S, IF_HZ, MID_INTERCEPT, MID_SLOPE, ROOT, SOURCE_OHMS, Channel,
                           SimulationError, amplitude, bench_options, bits, label)
 from benches.law import Tester
-from measure.law import SWEEP_LEVELS_DBFS, conformance_db, fit_line, intercept_error_db, summary
+from measure.law import SWEEP_LEVELS_DBFS, conformance_db, fit_line, intercept_error_db, min_step_mv, summary
 from measure.model import (FitError, dac_weights, fit_rectifier, fit_stage, input_offsets, intrinsic_gain, largest_difference_db,
-                           rectify, sharing, stage_from_ratio, sum_diode, sum_node)
+                           line, rectify, sharing, stage_from_ratio, sum_diode, sum_node)
 from trim import CAL_LEVELS_DBFS, trim
 
 WIDE_LEVELS_DBFS = tuple(-70.0 + 3.5 * step for step in range(21))
@@ -120,18 +120,43 @@ def session_values(channel, name, lines, names):
 
 
 def core_session(channel, nets, vdd, conditions=None):
-    """Operating points and a 2 MHz small-signal run of the whole core at mid codes, with its own mismatch draw."""
-    lines = channel._preamble("lowdex model core", MID_SLOPE, MID_INTERCEPT, conditions)
+    """Operating points and a 2 MHz small-signal run of the whole core, with its own mismatch draw.
+
+    The operating points are the steps of one DC sweep of a control level, which sets the test
+    currents and the slope bits, so that each step starts from the last and not from scratch.
+    """
+    preamble = channel._preamble("lowdex model core", MID_SLOPE, MID_INTERCEPT, conditions)
+    slope_pins = {f"vsl{bit}" for bit in range(4)}
+    lines = [line for line in preamble if line.split()[0] not in slope_pins]
+    if len(preamble) - len(lines) != 4:
+        raise SimulationError("the core deck's slope pins were not found")
+
+    # one step for each operating point: rest, lift and test currents, then the DAC codes
+    steps = [MID_SLOPE, MID_SLOPE, MID_SLOPE] + list(DAC_CODES)
+
+    def at(indices):
+        return "+".join(f"(abs(v(step)-{index})<0.5)" for index in indices) or "0"
+
+    for bit in range(4):
+        lines.append(f"bsl{bit} sl{bit} 0 v={vdd:g}*({at([index for index, code in enumerate(steps) if (code >> bit) & 1])})")
     lines += [
+        "vstep step 0 dc 0",
+        f"bilift xdut.vg 0 i={LIFT_A:g}+{TEST_A:g}*{at([1])}",
+        f"bitest xdut.isum 0 i={TEST_A:g}*{at([2])}",
         f"vsourcep sourcep 0 dc {channel.common_mode} ac 0.5",
         f"vsourcen sourcen 0 dc {channel.common_mode} ac -0.5",
         f"rsourcep sourcep inp {SOURCE_OHMS:g}",
         f"rsourcen sourcen inn {SOURCE_OHMS:g}",
-        f"ilift xdut.vg 0 dc {LIFT_A:g}",
-        "itest xdut.isum 0 dc 0",
         ".control",
-        "op",
     ]
+    probes = {
+        "dac": "@n.xdut.xref.xpv.nsg13_lv_pmos[ids]",
+        "diode": "@n.xdut.xsum.xp1.nsg13_lv_pmos[ids]",
+        "left": "@n.xdut.xoff.xmi1.nsg13_lv_nmos[ids]",
+        "right": "@n.xdut.xoff.xmi2.nsg13_lv_nmos[ids]",
+        "unit": "@n.xdut.xcgm.xn3.nsg13_lv_nmos[ids]",
+    }
+    lines += [f"save all {' '.join(probes.values())}", f"dc vstep 0 {len(steps) - 1} 1"]
     names = []
 
     def add(name, expression):
@@ -139,42 +164,37 @@ def core_session(channel, nets, vdd, conditions=None):
         names.append(name)
 
     # rest of every node the fit reads
-    add("rest", "v(rssi)")
-    add("vref", "v(xdut.vref)")
-    add("tap_bottom", "v(xdut.xstr.n0)")
-    add("tap_top", "v(xdut.istr)")
-    add("input_dc", "v(xdut.cinp)-v(xdut.cinn)")
-    add("input_cm", "(v(xdut.cinp)+v(xdut.cinn))/2")
+    add("rest", "v(rssi)[0]")
+    add("vref", "v(xdut.vref)[0]")
+    add("tap_bottom", "v(xdut.xstr.n0)[0]")
+    add("tap_top", "v(xdut.istr)[0]")
+    add("input_dc", "v(xdut.cinp)[0]-v(xdut.cinn)[0]")
+    add("input_cm", "(v(xdut.cinp)[0]+v(xdut.cinn)[0])/2")
     for index in range(1, STAGES + 1):
-        add(f"stage{index}_dc", f"v({nets.node(index, 0)})-v({nets.node(index, 1)})")
-    add("stage_cm", "(v(xdut.s1p)+v(xdut.s1n))/2")
-    add("vtop", f"v(xdut.xcas.{nets.vtop})")
-    add("vbn", "v(xdut.vbn)")
-    add("vbr", "v(xdut.vbr)")
-    add("isum", "v(xdut.isum)")
-    add("dac8", "abs(@n.xdut.xref.xpv.nsg13_lv_pmos[ids])")
-    add("sum_diode", "abs(@n.xdut.xsum.xp1.nsg13_lv_pmos[ids])")
-    add("inject_left", "@n.xdut.xoff.xmi1.nsg13_lv_nmos[ids]")
-    add("inject_right", "@n.xdut.xoff.xmi2.nsg13_lv_nmos[ids]")
-    add("stage_unit", "@n.xdut.xcgm.xn3.nsg13_lv_nmos[ids]")
+        add(f"stage{index}_dc", f"v({nets.node(index, 0)})[0]-v({nets.node(index, 1)})[0]")
+    add("stage_cm", "(v(xdut.s1p)[0]+v(xdut.s1n)[0])/2")
+    add("vtop", f"v(xdut.xcas.{nets.vtop})[0]")
+    add("vbn", "v(xdut.vbn)[0]")
+    add("vbr", "v(xdut.vbr)[0]")
+    add("isum", "v(xdut.isum)[0]")
+    add("dac8", f"abs({probes['dac']}[0])")
+    add("sum_diode", f"abs({probes['diode']}[0])")
+    add("inject_left", f"{probes['left']}[0]")
+    add("inject_right", f"{probes['right']}[0]")
+    add("stage_unit", f"{probes['unit']}[0]")
 
     # transimpedance, then the sum mirror
-    lines += [f"alter @ilift[dc] = {LIFT_A + TEST_A:g}", "op"]
-    add("rest_rf", "v(rssi)")
-    lines += [f"alter @ilift[dc] = {LIFT_A:g}", f"alter @itest[dc] = {TEST_A:g}", "op"]
-    add("rest_mirror", "v(rssi)")
-    add("sum_diode_test", "abs(@n.xdut.xsum.xp1.nsg13_lv_pmos[ids])")
-    add("isum_test", "v(xdut.isum)")
-    lines += ["alter @itest[dc] = 0"]
+    add("rest_rf", "v(rssi)[1]")
+    add("rest_mirror", "v(rssi)[2]")
+    add("sum_diode_test", f"abs({probes['diode']}[2])")
+    add("isum_test", "v(xdut.isum)[2]")
 
     # slope DAC at a few codes
-    for code in DAC_CODES:
-        lines += [f"alter @v{name}[dc] = {value * vdd:g}" for name, value in bits(code, 4, "sl")] + ["op"]
-        add(f"rest_code{code}", "v(rssi)")
-        add(f"dac{code}", "abs(@n.xdut.xref.xpv.nsg13_lv_pmos[ids])")
-    lines += [f"alter @v{name}[dc] = {value * vdd:g}" for name, value in bits(MID_SLOPE, 4, "sl")]
+    for index, code in enumerate(DAC_CODES, 3):
+        add(f"rest_code{code}", f"v(rssi)[{index}]")
+        add(f"dac{code}", f"abs({probes['dac']}[{index}])")
 
-    # gains at the IF
+    # gains at the IF, about the rest point
     lines += ["op", f"ac lin 1 {IF_HZ:g} {IF_HZ:g}"]
     add("input_re", "real(v(xdut.cinp)-v(xdut.cinn))")
     add("input_im", "imag(v(xdut.cinp)-v(xdut.cinn))")
@@ -412,10 +432,10 @@ class Model:
         values = " ".join(f"{key}={value:.9g}" for key, value in sorted(self.parameters.items()))
         return f".model {name} lowdex_model slope_code={slope_code} intercept_code={intercept_code} {values}"
 
-    def readings(self, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, hold=HOLD_S):
+    def readings(self, levels_dbfs, slope_code=MID_SLOPE, intercept_code=MID_INTERCEPT, hold=HOLD_S, name=None):
         with self._lock:
             self.count += 1
-            name = f"model{self.count}"
+            name = name or f"model{self.count}"
         lines = [f"* lowdex model {name}", "vsupply vdd 0 1.2", self.card("lowdex", slope_code, intercept_code)]
         measures = []
         for index, dbfs in enumerate(levels_dbfs):
@@ -503,6 +523,14 @@ def model_bench():
         print(f"conformance_at_dbfs = {figures['conformance_at_dbfs']:.1f}")
         print(f"conformance70_db = {wide_conformance:.4f}")
         print(f"conformance70_at_dbfs = {wide_at:.1f}", flush=True)
+
+        # an offset at S2 within and beyond the loop's range, which a railed loop must show
+        for name, share in (("held", 0.5), ("railed", 1.5)):
+            shifted = dict(parameters, offset2=parameters["offset2"] + share * parameters["loop_range"])
+            shifted_volts = Model(models, shifted).readings(SWEEP_LEVELS_DBFS, name=f"{name}_offset")
+            slope, _ = line(SWEEP_LEVELS_DBFS, shifted_volts)
+            print(f"{name}_offset_slope_mv_db = {slope * 1e3:.4f}")
+            print(f"{name}_offset_min_step_mv = {min_step_mv(SWEEP_LEVELS_DBFS, shifted_volts)[0]:.4f}", flush=True)
 
         # agreement with the transistors
         if sweep_job is not None:

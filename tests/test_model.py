@@ -9,7 +9,7 @@ import pytest
 from benches.chip import SimulationError
 from benches.model import CascadeNets
 from measure.model import (FitError, dac_weights, fit_rectifier, fit_stage, input_offsets, intrinsic_gain, largest_difference_db,
-                           rectify, rectify_mean, stage_from_ratio, sum_diode, sum_node, tanh_fundamental)
+                           line, rectify, rectify_mean, stage_from_ratio, sum_diode, sum_node, tanh_fundamental)
 
 CASES = Path(__file__).parent / "cases"
 AMPLITUDES = (0.0, 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3)
@@ -203,3 +203,15 @@ def test_broken_chain_fails():
         CascadeNets(text.replace("X8 c4p b3n t4", "X8 c4p b3n t9"))
     with pytest.raises(SimulationError):
         CascadeNets("* no cascade here\n")
+
+
+def test_line():
+    slope, offset = line([0.0, 1.0, 2.0, 3.0], [1.0, 3.0, 5.0, 7.0])
+    assert slope == pytest.approx(2.0)
+    assert offset == pytest.approx(1.0)
+    slope, _ = line([3.0, 2.0, 1.0, 0.0], [7.0, 5.0, 3.0, 1.0])
+    assert slope == pytest.approx(2.0)
+    with pytest.raises(FitError):
+        line([1.0], [2.0])
+    with pytest.raises(FitError):
+        line([1.0, 1.0], [2.0, 3.0])
