@@ -280,7 +280,7 @@ def block_session(channel, rest, vdd, conditions=None):
         "xloop vdd 0 senp senn injp injn igm vdd ibias block_offset_gm",
     ]
 
-    names, measures = [], []
+    names = []
     lines += [".control"]
     for sign, name in ((1, "high"), (-1, "low")):
         lines += [f"alter @vsenp[dc] = {rest['stage_cm'] + sign * SENSE_DRIVE_V / 2:.6f}",
@@ -496,6 +496,9 @@ def model_bench():
     models = Channel(core=True)
     transistors = Channel(core=True, options=bench_options())
 
+    print("figures come from the Verilog-A model unless named transistor_, which come from transistor runs of the core",
+          flush=True)
+
     # block runs and fit first, so that a failed fit stops the bench before the transistor sweep
     parameters, notes, _ = characterise(core, blocks, vdd)
     print_parameters(parameters, notes)
@@ -564,7 +567,8 @@ def trim_bench():
     blocks = Channel(core=True)
     models = Channel(core=True)
     transistors = Channel(core=True, options=bench_options())
-    print(f"model trim of mismatch seed {seed or 'none'}", flush=True)
+    print(f"model trim of mismatch seed {seed or 'none'}; figures come from the Verilog-A model unless named transistor_, "
+          "which come from transistor runs of the core", flush=True)
 
     # this seed's parameters from its own core and the block runs
     parameters, notes, _ = characterise(core, blocks, vdd)

@@ -132,8 +132,9 @@ module lowdex_model(vdd, vss, inp, inn, rssi);
         // offset loop correction, limited to its range
         correction = loop_range * saturate(V(loop) / loop_range);
 
-        // limiting stages, each band-limited ahead of its limit
-        // The pole filters the stage's drive and the limit squares it again, as the next stage does to a real one.
+        // limiting stages
+        // Each pole sits ahead of its limit, so a limited stage keeps sharp edges. With the pole on the
+        // output the rectifiers averaged 1 to 2% less than on transistors and the top of the law read 1 dB low.
         I(s1) <+ V(s1) - (vin + offset1);
         I(s1) <+ ddt(V(s1)) / (`M_TWO_PI * pole1);
         out1 = limit1 * tanh(gain1 * V(s1) / limit1) + correction;
@@ -163,6 +164,7 @@ module lowdex_model(vdd, vss, inp, inn, rssi);
                      + weight3 * rectify(out3, ratio, knee) + weight4 * rectify(out4, ratio, knee)
                      + weight5 * rectify(out5, ratio, knee) + weight6 * rectify(out6, ratio, knee));
 
+        // pairs still splitting their tails
         shared = unit * (weight0 * sharing(vin, ratio_in, knee_in)
                       + weight1 * sharing(out1, ratio, knee) + weight2 * sharing(out2, ratio, knee)
                       + weight3 * sharing(out3, ratio, knee) + weight4 * sharing(out4, ratio, knee)

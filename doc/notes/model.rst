@@ -7,18 +7,18 @@ signal (vdd, vss, inp, inn, rssi) and the trim codes as the parameters ``slope_c
 ``build/model/lowdex.osdi``, which ``[spice] osdi`` in signoff/lowdex.toml loads into every run.
 It reads like the circuit:
 
-- the input network scales the pin voltage by ``input_gain``;
-- each of the six stages filters its drive with one pole, adds its input offset and limits it as
-  ``limit * tanh(gain * v / limit)``;
-- the offset loop is a lossy integrator on the S6 output whose correction is added at S1's output
+- The input network scales the pin voltage by ``input_gain``.
+- Each of the six stages filters its drive with one pole, adds its input offset and limits it as
+  ``limit * tanh(gain * v / limit)``.
+- The offset loop is a lossy integrator on the S6 output. Its correction is added at S1's output
   and limited softly to ``loop_range``, so a seed whose offset exceeds the range leaves S6 limited
-  on its offset and reads low;
-- each rectifier gives its tail current times ``1/(1 + K exp(v/knee)) + 1/(1 + K exp(-v/knee))``,
-  which is 2/(K+1) at rest and 1 at full swing, with one K and knee for each kind (R0, and R1 to R6);
-- the replica current is subtracted, and the rest flows into the weak-inversion sum diode, whose
-  rise lowers the rectifiers' drains and so takes a little current from every pair that still splits
-  its tail;
-- the mirror copies the diode current to the virtual ground, where the fixed current (Ifix net of
+  on its offset and reads low.
+- Each rectifier gives its tail current times ``1/(1 + K exp(v/knee)) + 1/(1 + K exp(-v/knee))``,
+  which is 2/(K+1) at rest and 1 at full swing, with one K and knee for each kind (R0, and R1 to R6).
+- The replica current is subtracted, and the rest flows into the weak-inversion sum diode. The
+  diode's rise lowers the rectifiers' drains and so takes a little current from every pair that
+  still splits its tail.
+- The mirror copies the diode current to the virtual ground, where the fixed current (Ifix net of
   Iptat) is subtracted, and Rf with Cf turns the sum into the output above the selected tap.
 
 All currents of the rectifiers, the replica and the diode scale with the slope DAC's unit current,
@@ -79,36 +79,44 @@ slope. Both sweeps hold each level 25 us from the no-input operating point and a
 5 us. The transistor sweep runs only at typical, through ``Channel(core=True)`` with the cascade
 extracted.
 
-=========  ==========  ===========  ============  ==============  ========  ===========
-Corner     error_db    Model        Model         Transistor      Model     Transistor
-           (limit 0.5) conformance  conform. 70   conformance     slope     slope
-=========  ==========  ===========  ============  ==============  ========  ===========
-typical    0.31        0.73 dB      1.93 dB       0.55 dB         9.24      9.31 mV/dB
-slow_cold              0.70 dB      1.84 dB                       9.20
-fast_hot               0.67 dB      2.31 dB                       9.18
-=========  ==========  ===========  ============  ==============  ========  ===========
+=========  ===========  ===========  ============  ===========  ==========  ===========
+Corner     error_db     Model        Model over    Transistor   Model       Transistor
+           (max 0.5)    conformance  70 dB         conformance  slope       slope
+=========  ===========  ===========  ============  ===========  ==========  ===========
+typical    0.31 dB      0.73 dB      2.04 dB       0.55 dB      9.24 mV/dB  9.31 mV/dB
+slow_cold               0.70 dB      1.84 dB                    9.98 mV/dB
+fast_hot                0.68 dB      2.31 dB                    8.21 mV/dB
+=========  ===========  ===========  ============  ===========  ==========  ===========
 
-The model meets model_agreement at typical and model_conformance at slow_cold and fast_hot. Over
-70 dB its own conformance misses the stretch row at every corner, at -70 dBFS, where S6 no longer
-limits and the law droops. The transistors were not swept over 70 dB.
+All figures are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At typical the largest
+difference lies at -9 dBFS, where the model reads 0.31 dB low, and the model reads 0.15 dB high at
+-60 dBFS. The model meets model_agreement at typical and model_conformance at slow_cold and
+fast_hot. Over 70 dB its own conformance misses the stretch row at every corner, at -70 dBFS, where
+S6 no longer limits on the signal and the law droops. The transistors were not swept over 70 dB.
+
+The model bench also shifts the S2 offset by half and by one and a half times the loop's range and
+sweeps the model again. Within the range the slope stays within 2% (9.80 against 9.98 mV/dB at
+slow_cold). Beyond it S6 limits on its offset, the slope falls to 2.7 mV/dB and the law is no
+longer monotonic, as the first cut's railed seeds did on transistors.
 
 CPU
 ---
 
-=========================================  ==============
+=========================================  =======================
 Part (signoff sim, one corner)             CPU seconds
-=========================================  ==============
-core run                                   15 to 23
+=========================================  =======================
+core run                                   9 to 15
 block run                                  4 to 7
-model runs (21 and 21 levels)              1.5 to 2.3
-fits (Python)                              about 1
-transistor sweep, typical only             842
-=========================================  ==============
+model runs (the two sweeps, range check)   4 to 5
+fits (Python)                              under 1
+transistor sweep, typical only             842 to 1001
+=========================================  =======================
 
-The transistor sweep took 370 times the CPU of the model's own runs, and 27 times that of the
-model's runs with the core and block runs. The model bench takes about 22 CPU seconds at slow_cold
-and fast_hot. The trim bench takes 22 to 38 CPU seconds a seed on the model (the spread is the load
-of the machine), and seeds 10 and 11 add 182 and 199 seconds for their transistor trims.
+In the same run at typical the transistor sweep took about 400 times the CPU of the model's own
+sweep, and about 30 times that of the model with its core and block runs. The model bench takes
+about 20 CPU seconds at slow_cold and fast_hot. The trim bench takes 17 to 22 CPU seconds a seed
+on the model, and seeds 10 and 11 add about 180 to 220 seconds each for their transistor trims, so
+the 20 seeds cost about 800 CPU seconds. The spread of each figure is the load of the machine.
 
 Per-seed trim
 -------------
@@ -126,12 +134,49 @@ Seed   Codes, model   Codes, transistors  Untrimmed icpt,   Untrimmed icpt,    L
 11     11, 21         11, 19              +1.45 dB          +1.09 dB           0.42 dB
 =====  =============  ==================  ================  =================  =================
 
-SPREAD_TABLE
+The 20 seeds of intercept_trim through the model (``signoff sim signoff/lowdex.toml trim --corner
+typical --samples 20``, cascade extracted) all met the row. The transistor record
+(doc/records/trim.typical.txt) simulated the cascade's schematic.
+
+=================================  ===========================  ===========================
+Figure, 20 seeds at typical        Model (range, sigma)         Transistor record
+=================================  ===========================  ===========================
+intercept error after trim         -0.45 to -0.08 dB, 0.098     -0.62 to -0.16 dB, 0.139
+untrimmed intercept error          -1.99 to +2.24 dB, 1.26      -1.59 to +3.19 dB, 1.26
+untrimmed slope                    8.99 to 9.62 mV/dB, 0.20     9.20 to 9.78 mV/dB, 0.18
+slope code                         9 to 12, 0.88                9 to 11, 0.79
+intercept code                     11 to 23, 3.81               11 to 25, 3.76
+conformance after trim             0.66 to 0.78 dB, 0.029       0.49 to 0.92 dB, 0.102
+=================================  ===========================  ===========================
+
+The untrimmed spread and the codes agree with the record. After trim the model's intercept errors
+average -0.31 dB against -0.39 dB, with about two thirds of the record's spread, and the model's
+conformance varies far less from seed to seed. The model gives every stage rectifier the same
+weight and every kind one shape, taken on nominal blocks, so the seed's rectifier mismatch reaches
+it only through the standing current at rest and not through the shape of the law. Its
+loop correction over the 20 seeds has a sigma of 0.087 of the tails, as the range bench finds
+(0.088).
 
 Note that the transistor record simulated the cascade's schematic, whose devices draw their
 mismatch one by one, while the benches now simulate the extraction with its fingers merged (a
 merged device takes one draw). Seed N of the record is therefore not the same die as seed N here,
 and only the spreads compare. The same-draw comparison is the two transistor seeds above.
+
+Planted fault
+-------------
+
+tests/faults/stage_load_half.patch draws both loads of stage 1 (lim_stage_in) at half their
+length, in the schematic and in layout/cascade.tcl, so DRC and LVS of the patched cascade still
+pass (``signoff run signoff/cascade.toml --only drc,lvs`` on a patched copy). Its [[fault]] entry
+aims it at model_conformance, which runs only the model bench at slow_cold and fast_hot. On a
+patched copy (``signoff sim``, model bench):
+
+=========  ===================  ===================  =========================
+Corner     gain1, clean/fault   limit1, clean/fault  model_conformance (1.5)
+=========  ===================  ===================  =========================
+slow_cold  10.45 / 5.13 dB      223 / 111 mV         0.70 / 1.78 dB
+fast_hot   10.60 / 6.26 dB      373 / 202 mV         0.68 / 2.25 dB
+=========  ===================  ===================  =========================
 
 Failures met
 ------------
@@ -145,8 +190,8 @@ Slope 10% low. The first model read 8.4 mV/dB against 9.3 on transistors. The su
 virtual ground. The weak-inversion sum diode shows about 80 kOhm at its rest current of 0.41 uA,
 against about 0.7 MOhm of the rectifiers' small drains and the replica source, so 7.6% of a test
 current sunk at isum never reached the diode, while at full signal the diode current is nine times
-larger and nearly all of it does. The device currents of the cascade, read in a transient at -60,
--30 and 0 dBFS, showed that the loss sits in the rectifiers' tail split, which a drain voltage moves
+larger and nearly all of it does. The device currents of the cascade, read in one-off transients at
+-60, -30 and 0 dBFS (probe decks, not kept), showed that the loss sits in the rectifiers' tail split, which a drain voltage moves
 only while the pair shares its tail. The model now has the diode law on its own node, and a loss
 that scales with s(1-s) of each pair over an early voltage taken from the test current.
 
@@ -157,5 +202,12 @@ The stage gain is the small-signal gain in place. The block's tanh fit gave 0.06
 stage, which put -60 dBFS 0.5 dB high, so the block's gain is only printed.
 
 Readings lost between lines. Two of 20 seeds stopped with a measure missing, because ngspice's
-notes on stderr split a line of its stdout. The benches' ngspice sessions now write their values
+notes on stderr split a line of its stdout. The model's ngspice sessions now write their values
 to a file of their own.
+
+Slow operating points. Each operating point of the core started from scratch with gmin stepping,
+about 2.5 CPU seconds each, and the core run took 19 to 24 s. The rest point, the two test
+currents and the four DAC codes are now the steps of one DC sweep of a control level, which sets
+the test currents and the slope bits through behavioural sources, and the core run takes 9 to 15 s
+with the same parameters. Behavioural sources take no mismatch draw, so the seed's draws stay those
+of the transistor benches.
