@@ -109,11 +109,12 @@ core run                                   9 to 15
 block run                                  4 to 7
 model runs (the two sweeps, range check)   4 to 5
 fits (Python)                              under 1
-transistor sweep, typical only             842 to 1001
+transistor sweep, typical only             771 to 1001
 =========================================  =======================
 
-In the same run at typical the transistor sweep took about 400 times the CPU of the model's own
-sweep, and about 30 times that of the model with its core and block runs. The model bench takes
+In the last run at typical (796 CPU seconds in all) the transistor sweep took 771 CPU seconds, 158
+times the model's own runs (its two sweeps and the range check, about 400 times its 60 dB sweep
+alone) and 32 times the model with its core and block runs. The model bench takes
 about 20 CPU seconds at slow_cold and fast_hot. The trim bench takes 17 to 22 CPU seconds a seed
 on the model, and seeds 10 and 11 add about 180 to 220 seconds each for their transistor trims, so
 the 20 seeds cost about 800 CPU seconds. The spread of each figure is the load of the machine.
