@@ -51,13 +51,14 @@ class CascadeNets:
         self.body = match[1]
         self.stages = self._stages()
         self.vtop = self._head()
+        self.tails = self._tails()
 
-    def _devices(self):
+    def _devices(self, names=False):
         devices = []
         for line in self.body.splitlines():
             fields = line.split()
             if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_nmos":
-                devices.append([field.lower() for field in fields[1:5]])
+                devices.append([field.lower() for field in fields[:5]] if names else [field.lower() for field in fields[1:5]])
         return devices
 
     def _stages(self):
@@ -96,6 +97,29 @@ class CascadeNets:
         if len(heads) != 1:
             raise SimulationError(f"found {len(heads)} head resistors from vdd in the cascade, not one")
         return heads.pop()
+
+    def _tails(self):
+        """Device paths of the two tails of each rectifier, R0 to R6, as the core's instance names them."""
+        if re.search(r"(?im)^\s*xr1\s", self.body):
+            return [[f"xdut.xcas.xr{index}.{tail}" for tail in ("xmat", "xmbt")] for index in range(STAGES + 1)]
+
+        # a tail is biased from vbr and feeds a small device whose other end is isum and whose gate is a rectifier input
+        inputs = {"inp": 0, "inn": 0}
+        for index, (positive, negative) in enumerate(self.stages, 1):
+            inputs.update({positive: index, negative: index})
+        devices = self._devices(names=True)
+        tails = [[] for _ in range(STAGES + 1)]
+        for name, first, gate, second, _ in devices:
+            if gate != "vbr" or "vss" not in (first, second):
+                continue
+            node = second if first == "vss" else first
+            owners = {inputs[small_gate] for _, a, small_gate, b, _ in devices
+                      if small_gate in inputs and {a, b} == {node, "isum"}}
+            if len(owners) == 1:
+                tails[owners.pop()].append(f"xdut.xcas.{name}")
+        if any(len(found) != 2 for found in tails):
+            raise SimulationError(f"found {[len(found) for found in tails]} tails for R0 to R6 in the cascade, not two each")
+        return tails
 
     def node(self, index, side):
         """Stage output index (1 to 6), side 0 for p, as a node of the core's instance."""
@@ -156,6 +180,9 @@ def core_session(channel, nets, vdd, conditions=None):
         "right": "@n.xdut.xoff.xmi2.nsg13_lv_nmos[ids]",
         "unit": "@n.xdut.xcgm.xn3.nsg13_lv_nmos[ids]",
     }
+    for index, pair in enumerate(nets.tails):
+        for side, path in zip("ab", pair):
+            probes[f"tail{index}{side}"] = f"@n.{path}.nsg13_lv_nmos[ids]"
     lines += [f"save all {' '.join(probes.values())}", f"dc vstep 0 {len(steps) - 1} 1"]
     names = []
 
@@ -182,6 +209,8 @@ def core_session(channel, nets, vdd, conditions=None):
     add("inject_left", f"{probes['left']}[0]")
     add("inject_right", f"{probes['right']}[0]")
     add("stage_unit", f"{probes['unit']}[0]")
+    for index in range(STAGES + 1):
+        add(f"tail{index}", f"({probes[f'tail{index}a']}[0]+{probes[f'tail{index}b']}[0])/2")
 
     # transimpedance, then the sum mirror
     add("rest_rf", "v(rssi)[1]")
@@ -288,6 +317,10 @@ def block_session(channel, rest, vdd, conditions=None):
         left, right = "@n.xloop.xmi1.nsg13_lv_nmos[ids]", "@n.xloop.xmi2.nsg13_lv_nmos[ids]"
         lines += echo(f"share_{name}", f"({left}-{right})/({left}+{right})", "blocks.values")
         names.append(f"share_{name}")
+    for kind in ("rectifier", "rectifier_in"):
+        tails = [f"@n.xtest_{kind}.{tail}.nsg13_lv_nmos[ids]" for tail in ("xmat", "xmbt")]
+        lines += echo(f"tail_{kind}", f"({tails[0]}+{tails[1]})/2", "blocks.values")
+        names.append(f"tail_{kind}")
     lines += [f"alter @vsenp[dc] = {rest['stage_cm']:.6f}", f"alter @vsenn[dc] = {rest['stage_cm']:.6f}"]
     lines += [f"tran {BLOCK_STEP} {stop:.9e} 0 {BLOCK_STEP}"]
     period = 1 / IF_HZ
@@ -320,10 +353,14 @@ def fit(rest, runs):
     weight, ratio, knee, residual = shapes["rectifier"]
     parameters.update(ratio=ratio, knee=knee)
     weight_in, ratio_in, knee_in, residual_in = shapes["rectifier_in"]
-    parameters.update(ratio_in=ratio_in, knee_in=knee_in, weight0=weight_in)
-    for index in range(1, STAGES + 1):
-        parameters[f"weight{index}"] = weight
+    parameters.update(ratio_in=ratio_in, knee_in=knee_in)
     notes += [("rectifier_fit_residual_na", residual * 1e9), ("rectifier_in_fit_residual_na", residual_in * 1e9)]
+
+    # each rectifier's weight: its kind's, scaled by its own tails in place over the block's
+    parameters["weight0"] = weight_in * rest["tail0"] / runs["tail_rectifier_in"]
+    for index in range(1, STAGES + 1):
+        parameters[f"weight{index}"] = weight * rest[f"tail{index}"] / runs["tail_rectifier"]
+    notes += [("rectifier_block_weight_ua", weight * 1e6), ("rectifier_in_block_weight_ua", weight_in * 1e6)]
 
     # input network, and poles and small-signal gains of the stages in place
     input_ratio = complex(rest["input_re"], rest["input_im"])
@@ -392,7 +429,7 @@ def fit(rest, runs):
     mirror = (rest["rest_mirror"] - rest["rest"]) / rf / (rest["sum_diode_test"] - rest["sum_diode"])
     # R0 rests at zero in the model, which moves its S1 offset to take up the input's own
     split = parameters["weight0"] * sharing(0.0, ratio_in, knee_in)
-    split += sum(weight * sharing(output, ratio, knee) for output in outputs)
+    split += sum(parameters[f"weight{index}"] * sharing(output, ratio, knee) for index, output in enumerate(outputs, 1))
     early = split / leak if leak > 0 else 1e3
     parameters.update(rf=rf, mirror=mirror, sum_rest=rest["sum_diode"], sum_knee=knee_sum, sum_early=early)
     parameters["vref_bottom"] = rest["tap_bottom"]
@@ -401,7 +438,7 @@ def fit(rest, runs):
     # pedestal: the replica leaves the sum diode's rest current, and the fixed current takes the rest output to the tap
     vref_mid = parameters["vref_bottom"] + MID_INTERCEPT * parameters["vref_step"]
     standing = parameters["weight0"] * rectify(0.0, ratio_in, knee_in)
-    standing += sum(weight * rectify(output, ratio, knee) for output in outputs)
+    standing += sum(parameters[f"weight{index}"] * rectify(output, ratio, knee) for index, output in enumerate(outputs, 1))
     parameters["replica"] = standing - rest["sum_diode"]
     parameters["fixed"] = mirror * rest["sum_diode"] - (rest["rest"] - rf * LIFT_A - vref_mid) / rf
 

@@ -187,14 +187,19 @@ def test_stages_traced_in_extracted_netlist():
     assert nets.vtop == "top"
     assert nets.node(1, 0) == "xdut.s1p"
     assert nets.node(3, 1) == "xdut.xcas.b3n"
+    assert nets.tails[0] == ["xdut.xcas.x32", "xdut.xcas.x33"]
+    assert nets.tails[1] == ["xdut.xcas.x34", "xdut.xcas.x35"]
+    assert nets.tails[6] == ["xdut.xcas.x54", "xdut.xcas.x55"]
+    assert len(nets.tails) == 7 and all(len(pair) == 2 for pair in nets.tails)
 
 
 def test_stages_traced_in_schematic():
     text = "\n".join([".subckt cascade vdd vss inp inn vbn vbr isum s1p s1n s6p s6n", "xrhead vdd vtop vss rppd w=4u l=27u",
-                      "xs2 vtop vss s1p s1n s2p s2n vbn lim_stage", ".ends cascade"])
+                      "xs2 vtop vss s1p s1n s2p s2n vbn lim_stage", "xr1 vss s1p s1n isum vbr rectifier", ".ends cascade"])
     nets = CascadeNets(text)
     assert nets.stages[3] == ("s4p", "s4n")
     assert nets.vtop == "vtop"
+    assert nets.tails[6] == ["xdut.xcas.xr6.xmat", "xdut.xcas.xr6.xmbt"]
 
 
 def test_broken_chain_fails():
@@ -203,6 +208,13 @@ def test_broken_chain_fails():
         CascadeNets(text.replace("X8 c4p b3n t4", "X8 c4p b3n t9"))
     with pytest.raises(SimulationError):
         CascadeNets("* no cascade here\n")
+
+
+# a rectifier with a tail missing can't be weighted
+def test_missing_tail_fails():
+    text = (CASES / "model_cascade.spice").read_text()
+    with pytest.raises(SimulationError):
+        CascadeNets(text.replace("X38 t2a vbr vss vss", "X38 t2a vbn vss vss"))
 
 
 def test_line():
