@@ -52,7 +52,10 @@ loop_range                  block: rail share of the injection pair; core: its t
                             and S1's load (the limit level over eight stage-unit currents)
 loop_sense_offset           core, operating point: the S6 level that the loop holds
 loop_crossover              80 kHz, near the high-pass corner of the offset_loop bench
-weight0 to 6, ratio, knee   block: fit to the mean rectifier current at each amplitude
+ratio, knee, ratio_in,      block: fit to the mean rectifier current at each amplitude
+knee_in
+weight0 to weight6          block: the same fit's tail current for each kind, scaled by the
+                            rectifier's own two tail currents in place over the block's
 sum_rest, sum_knee,         core: sum diode current, and its change and the isum drop for
 sum_early                   0.5 uA sunk at isum
 mirror                      core: output change for that test current, over Rf and the diode's
@@ -83,19 +86,19 @@ extracted.
 Corner     error_db     Model        Model over    Transistor   Model       Transistor
            (max 0.5)    conformance  70 dB         conformance  slope       slope
 =========  ===========  ===========  ============  ===========  ==========  ===========
-typical    0.31 dB      0.73 dB      2.04 dB       0.55 dB      9.24 mV/dB  9.31 mV/dB
-slow_cold               0.70 dB      1.84 dB                    9.98 mV/dB
-fast_hot                0.68 dB      2.31 dB                    8.21 mV/dB
+typical    0.21 dB      0.69 dB      2.02 dB       0.55 dB      9.28 mV/dB  9.31 mV/dB
+slow_cold               0.65 dB      1.82 dB                    10.02 mV/dB
+fast_hot                0.65 dB      2.29 dB                    8.24 mV/dB
 =========  ===========  ===========  ============  ===========  ==========  ===========
 
-All figures are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At typical the largest
-difference lies at -9 dBFS, where the model reads 0.31 dB low, and the model reads 0.15 dB high at
--60 dBFS. The model meets model_agreement at typical and model_conformance at slow_cold and
+All figures are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At typical the model reads
+0.14 to 0.21 dB high from -60 to -24 dBFS, within 0.05 dB from -12 to -6 dBFS, and 0.21 dB high
+at 0 dBFS, where the largest difference lies. The model meets model_agreement at typical and model_conformance at slow_cold and
 fast_hot. Over 70 dB its own conformance misses the stretch row at every corner, at -70 dBFS, where
 S6 no longer limits on the signal and the law droops. The transistors were not swept over 70 dB.
 
 The model bench also shifts the S2 offset by half and by one and a half times the loop's range and
-sweeps the model again. Within the range the slope stays within 2% (9.80 against 9.98 mV/dB at
+sweeps the model again. Within the range the slope stays within 2% (9.85 against 10.02 mV/dB at
 slow_cold). Beyond it S6 limits on its offset, the slope falls to 2.7 mV/dB and the law is no
 longer monotonic, as the first cut's railed seeds did on transistors.
 
@@ -105,19 +108,19 @@ CPU
 =========================================  =======================
 Part (signoff sim, one corner)             CPU seconds
 =========================================  =======================
-core run                                   9 to 15
+core run                                   8 to 22
 block run                                  4 to 7
-model runs (the two sweeps, range check)   4 to 5
+model runs (the two sweeps, range check)   3.6 to 5
 fits (Python)                              under 1
 transistor sweep, typical only             771 to 1001
 =========================================  =======================
 
-In the last run at typical (796 CPU seconds in all) the transistor sweep took 771 CPU seconds, 158
+In the last run at typical (839 CPU seconds in all) the transistor sweep took 820 CPU seconds, 230
 times the model's own runs (its two sweeps and the range check, about 400 times its 60 dB sweep
-alone) and 32 times the model with its core and block runs. The model bench takes
-about 20 CPU seconds at slow_cold and fast_hot. The trim bench takes 17 to 22 CPU seconds a seed
-on the model, and seeds 10 and 11 add about 180 to 220 seconds each for their transistor trims, so
-the 20 seeds cost about 800 CPU seconds. The spread of each figure is the load of the machine.
+alone) and 47 times the model with its core and block runs. The model bench takes 24 to 27 CPU
+seconds at slow_cold and fast_hot. The trim bench takes 14 to 29 CPU seconds a seed on the model
+(23 on average), and seeds 10 and 11 add 182 and 179 seconds for their transistor trims, so the 20
+seeds cost about 830 CPU seconds. The spread of each figure is the load of the machine.
 
 Per-seed trim
 -------------
@@ -131,9 +134,14 @@ and their codes and readings at the trim levels are printed beside the model's.
 Seed   Codes, model   Codes, transistors  Untrimmed icpt,   Untrimmed icpt,    Largest reading
                                           model             transistors        difference, trim
 =====  =============  ==================  ================  =================  =================
-10     10, 22         10, 23              +1.90 dB          +2.34 dB           0.28 dB
-11     11, 21         11, 19              +1.45 dB          +1.09 dB           0.42 dB
+10     10, 22         10, 23              +1.96 dB          +2.34 dB           0.39 dB
+11     11, 19         11, 19              +0.90 dB          +1.09 dB           0.68 dB
 =====  =============  ==================  ================  =================  =================
+
+The last column is the largest difference of the two readings at the trim levels (-50 and
+-10 dBFS) with the transistors' codes, in dB at the transistors' two-point slope. The model reads
+2.7 to 6.8 mV high there, more at -10 than at -50 dBFS, so the trim takes it up in the intercept
+code and the slope code matches.
 
 The 20 seeds of intercept_trim through the model (``signoff sim signoff/lowdex.toml trim --corner
 typical --samples 20``, cascade extracted) all met the row. The transistor record
@@ -142,21 +150,20 @@ typical --samples 20``, cascade extracted) all met the row. The transistor recor
 =================================  ===========================  ===========================
 Figure, 20 seeds at typical        Model (range, sigma)         Transistor record
 =================================  ===========================  ===========================
-intercept error after trim         -0.45 to -0.08 dB, 0.098     -0.62 to -0.16 dB, 0.139
-untrimmed intercept error          -1.99 to +2.24 dB, 1.26      -1.59 to +3.19 dB, 1.26
-untrimmed slope                    8.99 to 9.62 mV/dB, 0.20     9.20 to 9.78 mV/dB, 0.18
-slope code                         9 to 12, 0.88                9 to 11, 0.79
-intercept code                     11 to 23, 3.81               11 to 25, 3.76
-conformance after trim             0.66 to 0.78 dB, 0.029       0.49 to 0.92 dB, 0.102
+intercept error after trim         -0.47 to -0.15 dB, 0.097     -0.62 to -0.16 dB, 0.139
+untrimmed intercept error          -1.93 to +2.31 dB, 1.29      -1.59 to +3.19 dB, 1.26
+untrimmed slope                    9.11 to 9.69 mV/dB, 0.20     9.20 to 9.78 mV/dB, 0.18
+slope code                         9 to 12, 1.02                9 to 11, 0.79
+intercept code                     11 to 23, 3.78               11 to 25, 3.76
+conformance after trim             0.56 to 0.84 dB, 0.073       0.49 to 0.92 dB, 0.102
 =================================  ===========================  ===========================
 
 The untrimmed spread and the codes agree with the record. After trim the model's intercept errors
-average -0.31 dB against -0.39 dB, with about two thirds of the record's spread, and the model's
-conformance varies far less from seed to seed. The model gives every stage rectifier the same
-weight and every kind one shape, taken on nominal blocks, so the seed's rectifier mismatch reaches
-it only through the standing current at rest and not through the shape of the law. Its
-loop correction over the 20 seeds has a sigma of 0.087 of the tails, as the range bench finds
-(0.088).
+average -0.32 dB against -0.39 dB, with about 70% of the record's spread, and its conformance
+varies about 70% as much from seed to seed. The model takes each rectifier's tail current from the
+seed but every kind's K and knee from nominal blocks, so the mismatch within a pair reaches it only
+through the standing current at rest. Its loop correction over the 20 seeds has a sigma of 0.087
+of the tails, as the range bench finds (0.088).
 
 Note that the transistor record simulated the cascade's schematic, whose devices draw their
 mismatch one by one, while the benches now simulate the extraction with its fingers merged (a
@@ -175,9 +182,12 @@ patched copy (``signoff sim``, model bench):
 =========  ===================  ===================  =========================
 Corner     gain1, clean/fault   limit1, clean/fault  model_conformance (1.5)
 =========  ===================  ===================  =========================
-slow_cold  10.45 / 5.13 dB      223 / 111 mV         0.70 / 1.78 dB
-fast_hot   10.60 / 6.26 dB      373 / 202 mV         0.68 / 2.25 dB
+slow_cold  10.45 / 5.13 dB      223 / 111 mV         0.65 / 1.87 dB
+fast_hot   10.60 / 6.26 dB      373 / 202 mV         0.65 / 2.36 dB
 =========  ===================  ===================  =========================
+
+The fault was not run through ``signoff run --only faults``, which reruns the whole specification
+on a clean copy first.
 
 Failures met
 ------------
@@ -201,6 +211,14 @@ stage output and the rectifiers on them averaged 1 to 2% less than on transistor
 filters the stage's drive ahead of its limit, which keeps the stage's small-signal gain and phase.
 The stage gain is the small-signal gain in place. The block's tanh fit gave 0.06 to 0.16 dB more a
 stage, which put -60 dBFS 0.5 dB high, so the block's gain is only printed.
+
+Seeds too alike. With one weight for all six stage rectifiers, the model's conformance after trim
+varied 0.66 to 0.78 dB over the 20 seeds against 0.49 to 0.92 dB in the record, and seed 11 trimmed
+two taps from the transistors. A rectifier's tail devices (1 by 4 um) carry a few percent of
+current mismatch, which moves its step of the law. Each rectifier's weight is now its kind's,
+scaled by its own two tail currents at the seed's operating point, found in the extraction as the
+vbr devices under the small devices on isum. The spread grew to 0.56 to 0.84 dB, seed 11 took the
+transistors' codes, and model_agreement went from 0.31 to 0.21 dB.
 
 Readings lost between lines. Two of 20 seeds stopped with a measure missing, because ngspice's
 notes on stderr split a line of its stdout. The model's ngspice sessions now write their values
