@@ -441,6 +441,8 @@ def fit(rest, runs):
     standing += sum(parameters[f"weight{index}"] * rectify(output, ratio, knee) for index, output in enumerate(outputs, 1))
     parameters["replica"] = standing - rest["sum_diode"]
     parameters["fixed"] = mirror * rest["sum_diode"] - (rest["rest"] - rf * LIFT_A - vref_mid) / rf
+    notes += [("vref_mid_v", vref_mid), ("rest_output_v", rest["rest"] - rf * LIFT_A),
+              ("pedestal_ua", (parameters["replica"] + parameters["fixed"]) * 1e6)]
 
     # check the rest output at the other slope codes
     def unit(code):
@@ -452,7 +454,6 @@ def fit(rest, runs):
         predicted = vref_mid + rf * (mirror * diode - parameters["fixed"] + LIFT_A)
         worst = max(worst, abs(predicted - rest[f"rest_code{code}"]))
     notes.append(("rest_code_error_mv", worst * 1e3))
-    parameters["rest_v"] = rest["rest"] - rf * LIFT_A
     return parameters, notes
 
 
@@ -461,7 +462,7 @@ class Model:
 
     def __init__(self, channel, parameters):
         self.channel = channel
-        self.parameters = {key: value for key, value in parameters.items() if key != "rest_v"}
+        self.parameters = dict(parameters)
         self.count = 0
         self._lock = threading.Lock()
 
