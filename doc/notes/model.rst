@@ -91,11 +91,12 @@ slow_cold               0.65 dB      1.82 dB                    10.02 mV/dB
 fast_hot                0.65 dB      2.29 dB                    8.24 mV/dB
 =========  ===========  ===========  ============  ===========  ==========  ===========
 
-All figures are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At typical the model reads
-0.14 to 0.21 dB high from -60 to -24 dBFS, within 0.05 dB from -12 to -6 dBFS, and 0.21 dB high
-at 0 dBFS, where the largest difference lies. The model meets model_agreement at typical and model_conformance at slow_cold and
-fast_hot. Over 70 dB its own conformance misses the stretch row at every corner, at -70 dBFS, where
-S6 no longer limits on the signal and the law droops. The transistors were not swept over 70 dB.
+All figures are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At typical the model
+reads 0.14 to 0.21 dB high from -60 to -24 dBFS, within 0.05 dB from -12 to -6 dBFS, and 0.21 dB
+high at 0 dBFS, where the largest difference lies. The model meets model_agreement at typical and
+model_conformance at slow_cold and fast_hot. Over 70 dB its own conformance misses the stretch row
+at every corner, at -70 dBFS, where S6 no longer limits on the signal and the law droops. The
+transistors were not swept over 70 dB.
 
 The model bench also shifts the S2 offset by half and by one and a half times the loop's range and
 sweeps the model again. Within the range the slope stays within 2% (9.85 against 10.02 mV/dB at
