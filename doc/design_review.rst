@@ -47,7 +47,8 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Breaks intercept_trim on some seeds
      - After the slope code, both levels are measured again and the tap puts the two-point line's
        zero at -80 dBFS. The slope DAC spans 0.80 to 1.20.
-     - tests/test_trim.py (device half a step off); trim over 20 seeds
+     - tests/test_trim.py and tests/test_trim_tool.py (device half a step off); trim bench over 20
+       seeds in CI
    * - R6
      - Vref from the bench current times the rppd string moves 3.5 dB with the rppd corner, and the
        standing current's mismatch gives about 6 dB sigma, beyond the tap range.
@@ -95,7 +96,8 @@ checked here by the shortest simulation that shows them, where a part existed to
      - Hides intercept_trim misses
      - Each seed is trimmed, then swept over 21 levels with its codes held, and the fitted line's
        intercept error is printed as the row's figure.
-     - trim in records/lowdex.toml (2 of 20 seeds run so far); signoff/pending row intercept_trim
+     - trim bench in CI (row intercept_trim, 20 seeds through the model); the transistor record
+       doc/records/trim.typical.txt
    * - R13
      - A rectifier with one pair's gates swapped gives the same mean current over a symmetric sine, so
        span and the DC rows stay met and the planted fault goes unseen, while the pin carries about
@@ -174,7 +176,8 @@ changed plan. Each was taken into the plan and the design.
      - Each seed is trimmed, then swept over 21 levels with its codes held, and the fitted line's
        intercept error is printed.
      - trim record in records/lowdex.toml, doc/records/trim.typical.txt: seeds 1 to 20 at typical,
-       -0.62 to -0.16 dB after trim (schematic)
+       -0.62 to -0.16 dB after trim (schematic); trim bench in CI prints the same figure for each
+       of 20 seeds through the model
    * - R21
      - An enable bench at one level with nominal devices, taking its final value from the tail of
        the same run, hides a railed integrator's slow correction.
@@ -186,8 +189,11 @@ changed plan. Each was taken into the plan and the design.
      - Nominal devices give the offset loop nothing to correct, so no CI bench sees its range.
      - intercept_trim can pass while parts fail
      - A range bench takes operating points of the whole core under 50 mismatch samples at every
-       corner and holds the loop's correction inside its range.
-     - range bench (project rows)
+       corner and holds the loop's correction inside its range. The model takes the loop's range
+       from a block run of offset_gm pushed to both rails and each seed's offsets from that seed's
+       operating points, so a railed loop reads low in the model too.
+     - range bench (project rows); model bench (a stage offset at 1.5 times the range drops the
+       slope to 2.7 mV/dB); trim bench with seeds 10 and 11 also trimmed on transistors
    * - R23
      - The taps were scanned with no input, where the output lies below the op-amp's range, and
        long runs that drive the decoder's outputs can't see a reversed bus in its netlist.
@@ -200,8 +206,9 @@ changed plan. Each was taken into the plan and the design.
      - CI does not land on a small machine
      - Drift and the per-seed trim as records, short pre-step holds, parallel runs, faults on short
        benches, the extracted cascade with its fingers merged, shorter runs where no row fixes the
-       length, options and step size per corner, and two runs a bench under signoff run. The last
-       clean-clone CI took 186.3 CPU minutes and 25 minutes on 8 cores (doc/notes/cpu_budget.rst).
+       length, options and step size per corner, and two runs a bench under signoff run. With the
+       model, the per-seed trim through it and the decoder's flow added, the last clean-clone CI
+       took 189.6 CPU minutes and 27 minutes on 8 cores (doc/notes/cpu_budget.rst).
      - CI's CPU total, printed by .ci/run and recorded in the README
    * - R25
      - A directly connected source sets S1's input common mode, which starves S1's tail at

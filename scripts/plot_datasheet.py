@@ -183,7 +183,7 @@ def plot_trims(run, label_text, output):
     tap_axes.set_xticks(range(0, INTERCEPT_CODES, 4))
     slope_axes.set_xlabel("Slope code")
     slope_axes.set_ylabel("Slope, -50 to -10 dBFS (mV/dB)")
-    slope_axes.set_title("6 us a level, so below the settled slope", fontsize=8)
+    slope_axes.set_title("3 us a level, so below the settled slope", fontsize=8)
     tap_axes.set_xlabel("Intercept code")
     tap_axes.set_ylabel("rssi at -30 dBFS (mV)")
     tap_axes.set_title("Taps stepped at the pins, through the decoder", fontsize=8)
@@ -254,7 +254,7 @@ def plot_trim_spread(run, label_text, record, source, output):
     if use_run:
         print(f"plot: reading {run}/spec/trim/typical_sample_*/command.log", flush=True)
         seeds, kind = seeds_from_run(run)
-        where = f"{label_text}, trim bench; {kind}"
+        where = f"{label_text}, trim bench\nVerilog-A model, each seed's parameters from {kind}"
     else:
         print(f"plot: reading {record}", flush=True)
         seeds, made_by, kind = seeds_from_record(Path(record))

@@ -109,5 +109,12 @@ Bench set                                                     Wall (s)  CPU (min
 Grouped sweep with 18 us steps, four runs a bench             1711      207.8
 One 25 us run a level, two runs a bench                       1672      205.5
 The same with a 20 ns largest step at typical and fast_hot    1549      189.1
-The same, with notes added only (the last run)                1520      186.3
+The same, with notes added only                               1520      186.3
+Model, trim bench and flow added, shorter direction runs      1600      189.6
 ============================================================  ========  ==========
+
+In the last run the command benches took these CPU seconds, summed over their corners and samples
+as each printed them: sweep 3829, trims 1461 (2479 in the run before), channel 1171 (1408), model
+944, of which the transistor sweep at typical is most of the 904 there, trim 812 over 20 seeds, of
+which seeds 10 and 11 on transistors took about 180 each, settle 777, enable 676 and ripple 344.
+The decoder's flow took 1.9 CPU minutes in a signoff sim run of its own.

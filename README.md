@@ -33,10 +33,12 @@ terminals of the 2 kΩ source.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run. The cascade is
-simulated as extracted from its layout (Magic, capacitance only, parallel fingers merged by
-`layout/merge.py`), and the other blocks from their schematics with junction areas and estimated
-wire loads. Limits are the specification's. Rows after trim use codes found at 27 °C and 1.2 V at
+Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run, which gave
+SIGNOFF PASS. The cascade is simulated as extracted from its layout (Magic, capacitance only,
+parallel fingers merged by `layout/merge.py`), and the other blocks from their schematics with
+junction areas and estimated wire loads. Rows marked model come from the Verilog-A model
+(`models/lowdex.va`), whose parameters are taken from block runs of the same netlists at the
+corner or seed. Limits are the specification's. Rows after trim use codes found at 27 °C and 1.2 V at
 the corner's process and held at the corner.
 
 | Row | Limit | typical | slow_cold | fast_hot |
@@ -55,7 +57,14 @@ the corner's process and held at the corner.
 | enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs |
 | offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.088 | 0.081 | 0.101 |
 | offset_range_samples (project): every sample | within ±0.9 | -0.23 to +0.20 | -0.21 to +0.18 | -0.27 to +0.24 |
-| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.32, 0.23 mV | 0.25, 0.33 mV | 0.14, 0.094 mV |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.20, 0.10 mV | 0.010, 0.056 mV | 0.043, 0.037 mV |
+| intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.47 to -0.15 dB | | |
+| The same seeds untrimmed (model) | | -1.93 to +2.31 dB | | |
+| model_agreement: model against transistors, 21 levels at mid codes | at most 0.5 dB | 0.23 dB | | |
+| model_conformance (project): the model's own law over 60 dB | at most 1.5 dB | 0.69 dB | 0.65 dB | 0.65 dB |
+| conformance_70db_model (stretch): the model over 70 dB | at most 1.5 dB | 2.02 dB | 1.82 dB | 2.29 dB |
+| logic_bench, logic_vectors: decoder testbench, RTL and netlist | 0 failures, at least 1024 vectors | 0, 1024 | | |
+| logic_slack, logic_route: routed decoder, slow and fast Liberty | at least 0 ns, 0 violations | 4.14 ns, 0 | | |
 | Reading at -60 dBFS after trim | 0.2 V planned | 0.206 V | 0.192 V | 0.209 V |
 | Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.14, 0.13 V | 0.43, 0.34 V |
 | noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | |
@@ -66,17 +75,19 @@ the corner's process and held at the corner.
 
 On the cascade's schematic, in the CI run before the switch to the extraction, the same rows read
 within a few tenths of these: conformance 0.55, 0.61 and 0.85 dB, slope 9.79, 9.87 and
-9.67 mV/dB, intercept -0.26, +0.55 and -0.94 dB, and span 376.1, 386.1 and 361.1 mV. The rows
-intercept_trim and model_agreement have no bench in CI yet. The four logic rows are under
-Trim decoder below.
+9.67 mV/dB, intercept -0.26, +0.55 and -0.94 dB, and span 376.1, 386.1 and 361.1 mV. The ripple
+row reads below about 0.3 mV, which is the simulator's resolution of that figure at the bench's
+setting (doc/notes/ripple_ramp.rst). The logic rows are described under Trim decoder below.
 
 The stretch rows and the open items are listed in `signoff/pending`, which CI prints. The
 intercept holds at the three corners only because Iptat balances the supply sensitivity of the
 held intercept against its temperature drift, so the intercept drifts about ±3 dB over -20 to 85 °C
-at a fixed 1.2 V (doc/notes/intercept_fast_hot.rst). The per-seed trim of intercept_trim is a
-transistor record of all 20 seeds at typical (doc/records/trim.typical.txt, schematic): after the
-trim every seed's fitted intercept lies -0.62 to -0.16 dB from -80 dBFS, against -1.59 to +3.19 dB
-untrimmed. The model is to carry the row in CI.
+at a fixed 1.2 V (doc/notes/intercept_fast_hot.rst). CI judges intercept_trim through the model, each
+seed with its own offsets, gains and standing currents from operating points and a small-signal run
+of the whole core, which keep the seed's draws (doc/notes/model.rst). Seeds 10 and 11 are also
+trimmed on transistors in the same runs, and took the codes 10, 23 and 11, 19 against the model's
+10, 22 and 11, 19. The transistor record of all 20 seeds (doc/records/trim.typical.txt,
+schematic) found -0.62 to -0.16 dB after trim and -1.59 to +3.19 dB untrimmed.
 
 ![Trimmed law at the three corners](doc/law.png)
 
@@ -261,8 +272,8 @@ violation. It is not in CI, since it took 3 CPU minutes. LVS was not run on the 
 
 ### Results
 
-These figures come from `signoff sim signoff/lowdex.toml logic` and `flow` at the typical corner,
-the only one that the four rows name, run on 8 shared cores. They are not from a CI run.
+These figures come from the benches `logic` and `flow` in the last CI run (`signoff run
+signoff/lowdex.toml`), which runs them once, at the typical corner that the four rows name.
 
 | Row or figure | Limit | Value |
 |---|---|---|
@@ -281,8 +292,8 @@ The logic bench takes about 2 s. The last flow run took 104 s of wall time and 1
 
 ## CI
 
-`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 1520 s
-(25 minutes) and 186.3 CPU minutes, which it prints as its last lines. The benches of
-signoff/lowdex.toml took 1398 s of that, the planted rectifier fault 74 s, and
-signoff/cascade.toml under a minute. Each command bench keeps two ngspice runs going under
+`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 1600 s
+(27 minutes) and 189.6 CPU minutes, which it prints as its last lines. The benches of
+signoff/lowdex.toml took 1431 s of that, its three planted faults 110 s, and
+signoff/cascade.toml under a minute with its own fault. Each command bench keeps two ngspice runs going under
 `signoff run`, which holds the load near the core count (doc/notes/cpu_budget.rst).

@@ -43,7 +43,8 @@ Every figure below names the run that made it in its Source column:
 
 | Source | Run | Netlist |
 |---|---|---|
-| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit e84cf7e | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
+| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit 48fea04 | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
+| M | the model and trim benches in the same CI run as A | Verilog-A model (`models/lowdex.va`), its parameters taken at the corner or seed from block runs of A's netlists |
 | B | `make record BENCH=trim CORNER=typical` on records/lowdex.toml of commit eed650d, 20 mismatch seeds (doc/records/trim.typical.txt) | schematic, cascade included |
 | C | `signoff run signoff/cascade.toml` in the same CI run as A | cascade alone, extracted |
 | D | `signoff sim records/lowdex.toml drift --corner typical` (doc/records/drift.typical.txt) | schematic, cells before the final PTAT current and pedestal |
@@ -58,8 +59,9 @@ specification's, or the project's own where marked.
 | Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB | A |
 | Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB | A |
 | Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.22 dB | +0.64 dB | -0.87 dB | A |
-| Intercept after trim, each of 20 mismatch seeds, CI bench | within ±1 dB | not yet run | | | model, not yet run |
-| Intercept after trim, each of 20 mismatch seeds, record | within ±1 dB | -0.62 to -0.16 dB | | | B |
+| Intercept after trim, each of 20 mismatch seeds, CI bench | within ±1 dB | -0.47 to -0.15 dB | | | M |
+| Untrimmed intercept, the same 20 seeds | | -1.93 to +2.31 dB | | | M |
+| Intercept after trim, each of 20 mismatch seeds, transistor record | within ±1 dB | -0.62 to -0.16 dB | | | B |
 | Untrimmed intercept, the same 20 seeds | | -1.59 to +3.19 dB | | | B |
 | Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.6 mV | 25.4 mV | 24.2 mV | A |
 | Output at -60 dBFS after trim | 0.2 V nominal | 0.206 V | 0.192 V | 0.209 V | A |
@@ -67,7 +69,7 @@ specification's, or the project's own where marked.
 | The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV | A |
 | Settling within 1 dB after a 20 dB step, up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs | A |
 | Enable time, en to within 1 dB at -60 and -30 dBFS (project) | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs | A |
-| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.32, 0.23 mV | 0.25, 0.33 mV | 0.14, 0.094 mV | A |
+| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.20, 0.10 mV | 0.010, 0.056 mV | 0.043, 0.037 mV | A |
 | Input-referred noise, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | | A |
 | Supply current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | | A |
 | Op-amp phase margin into the pin load | at least 60° | 84.4° | 89.1° | 80.1° | A |
@@ -75,8 +77,9 @@ specification's, or the project's own where marked.
 | Bias 5 µs after the supply ramp and after en, over its settled value | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | A |
 | Offset loop correction, one sigma of 50 mismatch samples (project) | at most 0.2 | 0.088 | 0.081 | 0.101 | A |
 | Slope code steps and tap steps that fail to raise the output | 0 | 0, 0 | 0, 0 | 0, 0 | A |
-| Model against transistors across the 60 dB sweep | within 0.5 dB | not yet run | | | model, not yet run |
-| Log conformance over 70 dB (stretch) | at most 1.5 dB | not yet run | | | model, not yet run |
+| Model against transistors across the 60 dB sweep, mid codes | within 0.5 dB | 0.23 dB | | | M against A |
+| Log conformance of the model over 60 dB, mid codes (project) | at most 1.5 dB | 0.69 dB | 0.65 dB | 0.65 dB | M |
+| Log conformance over 70 dB (stretch, not met) | at most 1.5 dB | 2.02 dB | 1.82 dB | 2.29 dB | M |
 | Intercept drift over -20 to 85 °C at 1.2 V, codes held (stretch) | at most 0.01 dB/°C | +0.066 dB/°C, not in CI | | | D |
 | Cascade gain from the coupled input to S6 | 54 to 66 dB (project) | 62.8 dB | 65.8 dB | 59.2 dB | C |
 
@@ -89,10 +92,15 @@ trim again at the operating temperature.
 ![Trimmed law and its error at three corners](law.png)
 
 The output carries ripple at twice the IF, as a full-wave detector does. Over the last 5 µs of
-the settling runs of source A, rssi holds 2.2 to 2.4 mV peak at 4 MHz at 0 dBFS (5.0 to 5.6 mV
-peak to peak) and 1.5 to 1.6 mV peak at -20 dBFS at the three corners, against at most 0.04 mV
+the settling runs of source A, rssi holds 2.2 to 2.4 mV peak at 4 MHz at 0 dBFS (5.0 to 5.7 mV
+peak to peak) and about 1.6 mV peak at -20 dBFS at the three corners, against at most 0.04 mV
 at 2 MHz (printed by `make plots` from the waveforms). The 2 MHz row above counts only the
-component at the IF. Average rssi over whole IF cycles when you sample it.
+component at the IF, and below about 0.3 mV it reads the simulator's resolution rather than the
+circuit. Average rssi over whole IF cycles when you sample it.
+
+The 70 dB stretch row is not met. The model's law droops below -60 dBFS, where the last stage no
+longer limits on the signal, because six stages of about 10.7 dB cover the 60 dB that the
+conformance row asks for and not 70.
 
 ![Settling after 20 dB steps](settle.png)
 
@@ -236,12 +244,25 @@ The standard error lines of the second call are left out above.
 
 ![Slope and tap against their codes](trims.png)
 
-The slopes in the left plot come from 6 µs a level, so they read about a fifth below the
-settled slope (the sweep's trim reads 9.35 mV/dB at code 8 at typical, where this plot reads
-7.37 mV/dB). They show that every code step raises the slope. The right plot shows the taps
+The slopes in the left plot come from 3 µs a level, so they read about half the settled slope
+(the sweep's trim reads 9.36 mV/dB at code 8 at typical, where this plot reads 5.78 mV/dB). They
+show that every code step raises the slope. The right plot shows the taps
 stepped at the pins through the decoder at -30 dBFS, 3.3 to 4.0 mV a step at typical.
 
 ![Intercept of 20 seeds before and after trim](trim_spread.png)
+
+## Behavioural model
+
+`models/lowdex.va` models the macro for system simulation. `make model` compiles it with OpenVAF
+into build/model/lowdex.osdi, which ngspice loads with `osdi`. Instantiate it as a device of the
+module `lowdex_model` with the nodes vdd, vss, inp, inn and rssi, and give the trim codes as the
+parameters `slope_code` and `intercept_code`. Its other parameters (each stage's gain, limit level,
+offset and pole, the offset loop's range, the rectifier weights and knees, the pedestal, Rf, Cf,
+the DAC and the tap string) default to round design values. The model bench prints the set that
+it fits at each corner, and you can pass those to the instance. Against the transistors at
+typical it lies within 0.23 dB over the 60 dB sweep (source M). It models no noise. In the model
+bench its runs took 1/181 of the CPU of the transistors' 21-level sweep, and 1/32 with the core
+and block runs that give its parameters.
 
 ## Layout
 
@@ -251,7 +272,9 @@ The limiting cascade with its rectifiers, head and input-bias resistors is drawn
 kit's device generators and takes 114,436 µm² (source C). It has zero DRC errors and matches its
 schematic in LVS. Input pairs are interdigitated with dummies, the two pairs of each rectifier
 share one centroid, and the load resistors have dummies at the ends of their arrays. The other
-analog blocks and the decoder are not drawn yet.
+analog blocks are not drawn yet. The decoder is placed and routed by the stock OpenROAD flow
+(`make flow`, a 140 µm square die) with no routing or DRC violation and 4.14 ns of worst slack
+(source A), but its GDS is not merged into a macro layout.
 
 ## Plots
 
@@ -259,5 +282,5 @@ analog blocks and the decoder are not drawn yet.
 (`PLOT_RUN`, by default build/signoff/lowdex) and the GDS of the same checkout, using
 `scripts/plot_datasheet.py`. Each title names the run and the netlist. A missing or garbled log
 stops the script. The intercept spread comes from the trim bench's sample folders when the run
-has them, and from doc/records/trim.typical.txt until then. The PNGs here were made from the
-CI run of source A, with the spread from source B.
+has them, and from doc/records/trim.typical.txt otherwise. The PNGs here were made from the CI
+run of source A, with the spread from the trim bench of the same run (source M).
