@@ -168,8 +168,8 @@ changed plan. Each was taken into the plan and the design.
      - channel_ripple has a short bench of its own, and the fault is aimed at it. With the cascade
        drawn, the fault swaps the gates of pair a of every rectifier in the layout script and in
        the schematic alike, so lvs still matches and only the ripple row can catch it.
-     - ripple bench; planted fault rectifier_gates_swapped, caught in CI (33.8 and 41.8 mV at
-       typical, extracted, signoff sim on a patched copy); CI wall time in the README
+     - ripple bench; planted fault rectifier_gates_swapped, caught in CI (26.0 to 45.0 mV at the
+       three corners, 33.5 and 41.3 mV at typical, extracted); CI wall time in the README
    * - R20
      - The trim record printed no intercept_error_db, so every sample of intercept_trim was void.
      - Hides intercept_trim misses

@@ -187,8 +187,8 @@ slow_cold  10.45 / 5.13 dB      223 / 111 mV         0.65 / 1.87 dB
 fast_hot   10.60 / 6.26 dB      373 / 202 mV         0.65 / 2.36 dB
 =========  ===================  ===================  =========================
 
-The fault was not run through ``signoff run --only faults``, which reruns the whole specification
-on a clean copy first.
+In the clean-clone CI run of commit 48fea04, signoff's own faults check planted it and caught it on
+model_conformance at 1.87 and 2.36 dB, with gain1 at 5.13 and 6.26 dB.
 
 Failures met
 ------------
