@@ -47,10 +47,10 @@ the corner's process and held at the corner.
 | channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV |
 | conformance over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB |
 | slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB |
-| intercept against -80 dBFS, codes held | within 1.5 dB | -0.22 dB | +0.64 dB | -0.87 dB |
-| monotonic: smallest 3 dB step | at least 1 mV | 26.6 mV | 25.4 mV | 24.2 mV |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.21 dB | +0.64 dB | -0.88 dB |
+| monotonic: smallest 3 dB step | at least 1 mV | 26.5 mV | 25.4 mV | 24.2 mV |
 | Codes found by the trim (slope, tap) | | 11, 18 | 9, 19 | 12, 14 |
-| Untrimmed slope and intercept | | 9.35 mV/dB, +0.87 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.41 dB |
+| Untrimmed slope and intercept | | 9.36 mV/dB, +0.88 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.45 dB |
 | settling: 20 dB up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
 | slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |

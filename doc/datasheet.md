@@ -58,12 +58,12 @@ specification's, or the project's own where marked.
 |---|---|---|---|---|---|
 | Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB | A |
 | Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB | A |
-| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.22 dB | +0.64 dB | -0.87 dB | A |
+| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.21 dB | +0.64 dB | -0.88 dB | A |
 | Intercept after trim, each of 20 mismatch seeds, CI bench | within ±1 dB | -0.47 to -0.15 dB | | | M |
 | Untrimmed intercept, the same 20 seeds | | -1.93 to +2.31 dB | | | M |
 | Intercept after trim, each of 20 mismatch seeds, transistor record | within ±1 dB | -0.62 to -0.16 dB | | | B |
 | Untrimmed intercept, the same 20 seeds | | -1.59 to +3.19 dB | | | B |
-| Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.6 mV | 25.4 mV | 24.2 mV | A |
+| Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.5 mV | 25.4 mV | 24.2 mV | A |
 | Output at -60 dBFS after trim | 0.2 V nominal | 0.206 V | 0.192 V | 0.209 V | A |
 | Output rise from -50 to -10 dBFS at mid codes | 300 to 500 mV | 374.3 mV | 384.0 mV | 360.6 mV | A |
 | The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV | A |
