@@ -7,11 +7,12 @@ import re
 import sys
 import threading
 import time
+from pathlib import Path
 
 from benches.chip import (AVERAGE_S, COMMON_MODE_V, HOLD_S, IF_HZ, MID_INTERCEPT, MID_SLOPE, ROOT, SOURCE_OHMS, Channel,
                           SimulationError, amplitude, bench_options, bits, label)
 from benches.law import Tester
-from measure.law import SWEEP_LEVELS_DBFS, conformance_db, fit_line, intercept_error_db, min_step_mv, summary
+from measure.law import SWEEP_LEVELS_DBFS, conformance_db, drift_per_c, fit_line, intercept_error_db, min_step_mv, summary
 from measure.model import (FitError, dac_weights, fit_rectifier, fit_stage, input_offsets, intrinsic_gain, largest_difference_db,
                            line, rectify, sharing, stage_from_ratio, sum_diode, sum_node)
 from trim import CAL_LEVELS_DBFS, trim
@@ -36,6 +37,10 @@ BLOCK_CELLS = ("lim_stage", "lim_stage_in", "rectifier", "rectifier_in", "offset
 # model runs
 MODEL_STEP = "5n"
 LOOP_CROSSOVER_HZ = 80e3
+
+# drift: trim conditions, then the temperatures the codes are held at
+TRIM_CONDITIONS = {"temp": 27, "vdd": 1.2}
+DRIFT_TEMPS_C = (-20, 27, 85)
 
 # seeds also trimmed on transistors: the worst after trim and the largest untrimmed of the transistor record
 TRANSISTOR_SEEDS = (10, 11)
@@ -668,8 +673,62 @@ def trim_bench():
     print(f"cpu_s = {total:.1f}", flush=True)
 
 
+def characterised(conditions, vdd):
+    """The model's parameters at conditions, from core and block runs in a folder of their own."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) / f"t{label(conditions['temp'])}_v{conditions['vdd']:g}"
+    folder.mkdir(exist_ok=True)
+    core, blocks = Channel(folder=folder, core=True), Channel(folder=folder, core=True)
+    print(f"characterising at {conditions['temp']} C and {conditions['vdd']:g} V in {folder.name}", flush=True)
+    parameters, notes, _ = characterise(core, blocks, vdd, conditions)
+    return parameters, core.cpu_seconds + blocks.cpu_seconds
+
+
+def drift_bench():
+    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
+    models = Channel(core=True)
+    print("model drift: codes from a trim at 27 C and 1.2 V on the model of that point, held at each temperature at the "
+          "corner's supply; every model takes its parameters from core and block runs at its own temperature", flush=True)
+    cpu = 0.0
+
+    # trim on the model at the trim conditions
+    parameters, spent = characterised(TRIM_CONDITIONS, TRIM_CONDITIONS["vdd"])
+    cpu += spent
+    model = Model(models, parameters)
+
+    def measure(slope_code, intercept_code):
+        return dict(zip(CAL_LEVELS_DBFS, model.readings(CAL_LEVELS_DBFS, slope_code, intercept_code)))
+
+    result = trim(measure, log=lambda text: print(f"model: {text}", flush=True))
+    print(f"slope_code = {result.slope_code}")
+    print(f"intercept_code = {result.intercept_code}", flush=True)
+
+    # sweep with the codes held at each temperature
+    intercepts = {}
+    for temp in DRIFT_TEMPS_C:
+        conditions = {"temp": temp, "vdd": vdd}
+        if conditions == TRIM_CONDITIONS:
+            held = parameters
+        else:
+            held, spent = characterised(conditions, vdd)
+            cpu += spent
+        volts = Model(models, held).readings(SWEEP_LEVELS_DBFS, result.slope_code, result.intercept_code, name=f"sweep_t{label(temp)}")
+        figures = summary(SWEEP_LEVELS_DBFS, volts)
+        intercepts[temp] = figures["intercept_dbfs"]
+        for dbfs, value in zip(SWEEP_LEVELS_DBFS, volts):
+            print(f"reading_t{label(temp)}_{label(dbfs)}_v = {value:.6f}")
+        print(f"intercept_error_t{label(temp)}_db = {figures['intercept_error_db']:.4f}")
+        print(f"conformance_t{label(temp)}_db = {figures['conformance_db']:.4f}", flush=True)
+
+    # drift over each span, reporting the steeper
+    spans, worst = drift_per_c(intercepts)
+    for (low, high), drift in spans:
+        print(f"drift_t{label(low)}_t{label(high)}_db_per_c = {drift:.5f}")
+    print(f"intercept_db_per_c = {worst:.5f}")
+    print(f"cpu_s = {cpu + models.cpu_seconds + time.process_time():.1f}", flush=True)
+
+
 if __name__ == "__main__":
-    modes = {"model": model_bench, "trim": trim_bench}
+    modes = {"model": model_bench, "trim": trim_bench, "drift": drift_bench}
     mode = sys.argv[1] if len(sys.argv) > 1 else "model"
     if mode not in modes:
         raise SystemExit(f"unknown mode {mode!r}: {' or '.join(modes)}")

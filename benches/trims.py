@@ -54,17 +54,22 @@ def stepped_slope_pins(codes, start, hold, vdd, intercept_code=MID_INTERCEPT):
     return lines + stepped_bus("slope", 4, codes, start, hold, vdd)
 
 
+def stepped_run(channel, name, pins, count, settle, hold, read, probe, schedule):
+    """One transient that steps a code bus at the pins, with probe averaged over the end of each code's hold."""
+    measures = {}
+    for index in range(count):
+        end = settle + (index + 1) * hold
+        measures[f"code{index}"] = f"avg {probe} from={end - read:.9e} to={end:.9e}"
+    values = channel.transient(name, schedule, settle + count * hold, measures, code_pins=pins, saves=(probe,))
+    return [values[f"code{index}"] for index in range(count)]
+
+
 def tap_direction(channel, vdd):
     """Output at every intercept code at one input level, the codes stepped at the pins in one transient."""
     codes = list(range(32))
-    stop = TAP_SETTLE_S + len(codes) * TAP_HOLD_S
-    measures = {}
-    for index in range(len(codes)):
-        end = TAP_SETTLE_S + (index + 1) * TAP_HOLD_S
-        measures[f"code{index}"] = f"avg v(rssi) from={end - TAP_READ_S:.9e} to={end:.9e}"
     pins = stepped_pins(codes, TAP_SETTLE_S, TAP_HOLD_S, vdd)
-    values = channel.transient("taps", [(0.0, TAP_LEVEL_DBFS)], stop, measures, code_pins=pins)
-    return [values[f"code{index}"] for index in range(len(codes))]
+    return stepped_run(channel, "taps", pins, len(codes), TAP_SETTLE_S, TAP_HOLD_S, TAP_READ_S, "v(rssi)",
+                       [(0.0, TAP_LEVEL_DBFS)])
 
 
 def slope_from_pins(channel, vdd):
@@ -75,14 +80,8 @@ def slope_from_pins(channel, vdd):
     readings lay within 0.03 mV of the operating points', against steps of 1.7 to 2.2 mV.
     """
     codes = list(range(16))
-    stop = DAC_SETTLE_S + len(codes) * DAC_HOLD_S
-    measures = {}
-    for index in range(len(codes)):
-        end = DAC_SETTLE_S + (index + 1) * DAC_HOLD_S
-        measures[f"code{index}"] = f"avg v(xdut.xcore.vbr) from={end - DAC_READ_S:.9e} to={end:.9e}"
     pins = stepped_slope_pins(codes, DAC_SETTLE_S, DAC_HOLD_S, vdd)
-    values = channel.transient("slope_dac", None, stop, measures, code_pins=pins, saves=("v(xdut.xcore.vbr)",))
-    return [values[f"code{index}"] for index in range(len(codes))]
+    return stepped_run(channel, "slope_dac", pins, len(codes), DAC_SETTLE_S, DAC_HOLD_S, DAC_READ_S, "v(xdut.xcore.vbr)", None)
 
 
 def slope_from_levels(channel, code):

@@ -152,7 +152,9 @@ changed plan. Each was taken into the plan and the design.
        sized from an estimate.
      - Breaks intercept
      - Iptat sized from runs with the codes held at -20 and 85 C.
-     - sweep at every corner; drift record (stretch row intercept_drift)
+     - sweep at every corner; drift bench in CI at every corner through the model fitted at each
+       temperature (stretch row intercept_drift), with the transistor drift record as its
+       cross-check
    * - R18
      - With -30 dBFS applied and en rising, the output came within 1 dB of final only 63 us after
        en. The input common mode started at vdd behind 1 nF, and the offset integrator started

@@ -249,3 +249,23 @@ def test_stepped_slope_pins_count_up():
         time = 1e-6 + (index + 0.5) * 0.5e-6
         read = sum((pin_level(pins[f"vslope{bit}"], time) > 0.54) << bit for bit in range(4))
         assert read == code
+
+
+class RecordingChannel:
+    """Stands in for a Channel: records the transient it is asked for and reads back each code's index."""
+
+    def transient(self, name, schedule, stop, measures, code_pins=None, saves=()):
+        self.name, self.schedule, self.stop, self.measures, self.saves = name, schedule, stop, measures, saves
+        return {key: float(key[len("code"):]) for key in measures}
+
+
+def test_stepped_run_reads_the_end_of_each_code():
+    from benches.trims import stepped_run
+
+    channel = RecordingChannel()
+    values = stepped_run(channel, "slope_dac", [], 3, 1e-6, 0.5e-6, 0.2e-6, "v(xdut.xcore.vbr)", None)
+    assert values == [0.0, 1.0, 2.0]
+    assert channel.stop == pytest.approx(2.5e-6)
+    assert channel.measures["code0"] == "avg v(xdut.xcore.vbr) from=1.300000000e-06 to=1.500000000e-06"
+    assert channel.measures["code2"] == "avg v(xdut.xcore.vbr) from=2.300000000e-06 to=2.500000000e-06"
+    assert channel.saves == ("v(xdut.xcore.vbr)",) and channel.schedule is None

@@ -223,7 +223,8 @@ transistors' codes, and model_agreement went from 0.31 to 0.21 dB.
 
 Readings lost between lines. Two of 20 seeds stopped with a measure missing, because ngspice's
 notes on stderr split a line of its stdout. The model's ngspice sessions now write their values
-to a file of their own.
+to a file of their own, and every run of benches/chip.py keeps ngspice's stderr in a file of its
+own (NAME.err), which is still searched for errors.
 
 Slow operating points. Each operating point of the core started from scratch with gmin stepping,
 about 2.5 CPU seconds each, and the core run took 19 to 24 s. The rest point, the two test
