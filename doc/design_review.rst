@@ -210,7 +210,7 @@ changed plan. Each was taken into the plan and the design.
        benches, the extracted cascade with its fingers merged, shorter runs where no row fixes the
        length, options and step size per corner, and two runs a bench under signoff run. With the
        model, the per-seed trim through it and the decoder's flow added, the last clean-clone CI
-       took 189.6 CPU minutes and 27 minutes on 8 cores (doc/notes/cpu_budget.rst).
+       took 199.3 CPU minutes and 28 minutes on 8 cores (doc/notes/cpu_budget.rst).
      - CI's CPU total, printed by .ci/run and recorded in the README
    * - R25
      - A directly connected source sets S1's input common mode, which starves S1's tail at

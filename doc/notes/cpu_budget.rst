@@ -111,10 +111,13 @@ One 25 us run a level, two runs a bench                       1672      205.5
 The same with a 20 ns largest step at typical and fast_hot    1549      189.1
 The same, with notes added only                               1520      186.3
 Model, trim bench and flow added, shorter direction runs      1600      189.6
+Drift bench through the model added (the last run)            1689      199.3
 ============================================================  ========  ==========
 
 In the last run the command benches took these CPU seconds, summed over their corners and samples
-as each printed them: sweep 3829, trims 1461 (2479 in the run before), channel 1171 (1408), model
-944, of which the transistor sweep at typical is most of the 904 there, trim 812 over 20 seeds, of
-which seeds 10 and 11 on transistors took about 180 each, settle 777, enable 676 and ripple 344.
+as each printed them: sweep 3952, trims 1450 (2479 before the shorter direction runs), channel
+1240 (1408), model 1013, most of it the transistor sweep at typical, trim 863 over 20 seeds, of
+which seeds 10 and 11 on transistors took about 180 each, settle 788, enable 642, ripple 368 and
+drift 258. The load average reached about 15 on 8 cores during the run, and the total came within
+0.7 CPU minutes of the 200-minute budget, so the next bench that CI gains must pay for itself.
 The decoder's flow took 1.9 CPU minutes in a signoff sim run of its own.

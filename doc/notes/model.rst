@@ -82,18 +82,19 @@ slope. Both sweeps hold each level 25 us from the no-input operating point and a
 5 us. The transistor sweep runs only at typical, through ``Channel(core=True)`` with the cascade
 extracted.
 
-=========  ===========  ===========  ============  ===========  ==========  ===========
-Corner     error_db     Model        Model over    Transistor   Model       Transistor
-           (max 0.5)    conformance  70 dB         conformance  slope       slope
-=========  ===========  ===========  ============  ===========  ==========  ===========
-typical    0.21 dB      0.69 dB      2.02 dB       0.55 dB      9.28 mV/dB  9.31 mV/dB
+=========  ===========  ===========  ============  ===========  ===========  ===========
+Corner     error_db     Model        Model over    Transistor   Model        Transistor
+           (max 0.5)    conformance  70 dB         conformance  slope        slope
+=========  ===========  ===========  ============  ===========  ===========  ===========
+typical    0.23 dB      0.69 dB      2.02 dB       0.55 dB      9.28 mV/dB   9.31 mV/dB
 slow_cold               0.65 dB      1.82 dB                    10.02 mV/dB
 fast_hot                0.65 dB      2.29 dB                    8.24 mV/dB
-=========  ===========  ===========  ============  ===========  ==========  ===========
+=========  ===========  ===========  ============  ===========  ===========  ===========
 
-All figures are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At typical the model
-reads 0.14 to 0.21 dB high from -60 to -24 dBFS, within 0.05 dB from -12 to -6 dBFS, and 0.21 dB
-high at 0 dBFS, where the largest difference lies. The model meets model_agreement at typical and
+The figures come from the model bench in the clean-clone CI run of commit da7c035. All are at mid
+codes (slope 8, tap 16), so the slopes are untrimmed. At typical the model reads 0.15 to 0.23 dB
+high from -60 to -24 dBFS, within 0.03 dB from -12 to -6 dBFS, and 0.23 dB high at 0 dBFS, where
+the largest difference lies. The model meets model_agreement at typical and
 model_conformance at slow_cold and fast_hot. Over 70 dB its own conformance misses the stretch row
 at every corner, at -70 dBFS, where S6 no longer limits on the signal and the law droops. The
 transistors were not swept over 70 dB.
@@ -170,6 +171,31 @@ Note that the transistor record simulated the cascade's schematic, whose devices
 mismatch one by one, while the benches now simulate the extraction with its fingers merged (a
 merged device takes one draw). Seed N of the record is therefore not the same die as seed N here,
 and only the spreads compare. The same-draw comparison is the two transistor seeds above.
+
+Drift
+-----
+
+The drift bench (``python3 -m benches.model drift``, row intercept_drift) fits the model at 27 C
+and 1.2 V at the corner's process, trims it there, then fits it again from core and block runs at
+-20 and 85 C at the corner's supply and sweeps it over the 21 levels with the codes held. Each fit
+has its own folder in the bench's run folder. In the clean-clone CI run of commit da7c035:
+
+=========  ======  ===========================  ============
+Corner     Codes   Intercept at -20, 27, 85 C   Drift
+                   (dB)                         (dB/C)
+=========  ======  ===========================  ============
+typical    11, 18  -2.85, -0.29, +1.60          0.055
+slow_cold  9, 19   +1.53, +3.52, +5.41          0.042
+fast_hot   14, 12  -5.75, -2.80, -1.77          0.063
+=========  ======  ===========================  ============
+
+At slow_cold and fast_hot the 27 C column is at the corner's supply, so it also holds the supply
+sensitivity. The transistor drift record at typical (doc/records/drift.typical.txt, extracted,
+``make record BENCH=drift``) reads -3.65, -0.55 and +2.19 dB and 0.066 dB/C with codes 11 and 19,
+so the model shows about 20% less drift than the transistors, and at the corners' own temperatures
+it lies 0.9 dB from the sweep bench (+1.53 against +0.64 dB at slow_cold, -1.77 against -0.87 dB at
+fast_hot). Both miss the stretch row by far, so the row's verdict does not hang on that difference.
+The bench takes 75 to 100 CPU seconds a corner.
 
 Planted fault
 -------------

@@ -33,8 +33,8 @@ terminals of the 2 kΩ source.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run, which gave
-SIGNOFF PASS. The cascade is simulated as extracted from its layout (Magic, capacitance only,
+Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run (clean clone
+of commit da7c035), which gave SIGNOFF PASS. The cascade is simulated as extracted from its layout (Magic, capacitance only,
 parallel fingers merged by `layout/merge.py`), and the other blocks from their schematics with
 junction areas and estimated wire loads. Rows marked model come from the Verilog-A model
 (`models/lowdex.va`), whose parameters are taken from block runs of the same netlists at the
@@ -47,25 +47,26 @@ the corner's process and held at the corner.
 | channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV |
 | conformance over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB |
 | slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB |
-| intercept against -80 dBFS, codes held | within 1.5 dB | -0.21 dB | +0.64 dB | -0.88 dB |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.55 dB | +0.64 dB | -0.87 dB |
 | monotonic: smallest 3 dB step | at least 1 mV | 26.5 mV | 25.4 mV | 24.2 mV |
-| Codes found by the trim (slope, tap) | | 11, 18 | 9, 19 | 12, 14 |
-| Untrimmed slope and intercept | | 9.36 mV/dB, +0.88 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.45 dB |
+| Codes found by the trim (slope, tap) | | 11, 19 | 9, 19 | 12, 14 |
+| Untrimmed slope and intercept | | 9.36 mV/dB, +0.89 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.45 dB |
 | settling: 20 dB up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
 | slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
 | enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs |
 | offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.088 | 0.081 | 0.101 |
 | offset_range_samples (project): every sample | within ±0.9 | -0.23 to +0.20 | -0.21 to +0.18 | -0.27 to +0.24 |
-| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.20, 0.10 mV | 0.010, 0.056 mV | 0.043, 0.037 mV |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.26, 0.18 mV | 0.010, 0.056 mV | 0.063, 0.041 mV |
 | intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.47 to -0.15 dB | | |
 | The same seeds untrimmed (model) | | -1.93 to +2.31 dB | | |
 | model_agreement: model against transistors, 21 levels at mid codes | at most 0.5 dB | 0.23 dB | | |
 | model_conformance (project): the model's own law over 60 dB | at most 1.5 dB | 0.69 dB | 0.65 dB | 0.65 dB |
 | conformance_70db_model (stretch): the model over 70 dB | at most 1.5 dB | 2.02 dB | 1.82 dB | 2.29 dB |
+| intercept_drift (stretch): codes held over -20 to 85 °C (model) | at most 0.01 dB/°C | 0.055 dB/°C | 0.042 dB/°C | 0.063 dB/°C |
 | logic_bench, logic_vectors: decoder testbench, RTL and netlist | 0 failures, at least 1024 vectors | 0, 1024 | | |
 | logic_slack, logic_route: routed decoder, slow and fast Liberty | at least 0 ns, 0 violations | 4.14 ns, 0 | | |
-| Reading at -60 dBFS after trim | 0.2 V planned | 0.206 V | 0.192 V | 0.209 V |
+| Reading at -60 dBFS after trim | 0.2 V planned | 0.210 V | 0.192 V | 0.209 V |
 | Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.14, 0.13 V | 0.43, 0.34 V |
 | noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | |
 | supply_current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | |
@@ -82,7 +83,10 @@ setting (doc/notes/ripple_ramp.rst). The logic rows are described under Trim dec
 The stretch rows and the open items are listed in `signoff/pending`, which CI prints. The
 intercept holds at the three corners only because Iptat balances the supply sensitivity of the
 held intercept against its temperature drift, so the intercept drifts about ±3 dB over -20 to 85 °C
-at a fixed 1.2 V (doc/notes/intercept_fast_hot.rst). CI judges intercept_trim through the model, each
+at a fixed 1.2 V (doc/notes/intercept_fast_hot.rst). CI judges the stretch row intercept_drift
+through the model, fitted at each temperature, at 0.055, 0.042 and 0.063 dB/°C at the three
+corners against 0.01. The transistor record at typical (doc/records/drift.typical.txt,
+extracted) reads 0.066 dB/°C. CI judges intercept_trim through the model, each
 seed with its own offsets, gains and standing currents from operating points and a small-signal run
 of the whole core, which keep the seed's draws (doc/notes/model.rst). Seeds 10 and 11 are also
 trimmed on transistors in the same runs, and took the codes 10, 23 and 11, 19 against the model's
@@ -292,8 +296,9 @@ The logic bench takes about 2 s. The last flow run took 104 s of wall time and 1
 
 ## CI
 
-`.ci/run` passes with an empty HOME. Its last run in a clean clone, alone on 8 cores, took 1600 s
-(27 minutes) and 189.6 CPU minutes, which it prints as its last lines. The benches of
-signoff/lowdex.toml took 1431 s of that, its three planted faults 110 s, and
+`.ci/run` passes with an empty HOME. Its last run in a clean clone of commit da7c035, alone on
+8 cores, took 1689 s (28 minutes) and 199.3 CPU minutes, which it prints as its last lines. That is
+under the 200-minute budget by less than a minute. The benches of signoff/lowdex.toml took 1514 s
+of that, its three planted faults 115 s, and
 signoff/cascade.toml under a minute with its own fault. Each command bench keeps two ngspice runs going under
 `signoff run`, which holds the load near the core count (doc/notes/cpu_budget.rst).

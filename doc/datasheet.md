@@ -43,11 +43,11 @@ Every figure below names the run that made it in its Source column:
 
 | Source | Run | Netlist |
 |---|---|---|
-| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit 48fea04 | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
-| M | the model and trim benches in the same CI run as A | Verilog-A model (`models/lowdex.va`), its parameters taken at the corner or seed from block runs of A's netlists |
+| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit da7c035 | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
+| M | the model, trim and drift benches in the same CI run as A | Verilog-A model (`models/lowdex.va`), its parameters taken at the corner or seed from block runs of A's netlists |
 | B | `make record BENCH=trim CORNER=typical` on records/lowdex.toml of commit eed650d, 20 mismatch seeds (doc/records/trim.typical.txt) | schematic, cascade included |
 | C | `signoff run signoff/cascade.toml` in the same CI run as A | cascade alone, extracted |
-| D | `signoff sim records/lowdex.toml drift --corner typical` (doc/records/drift.typical.txt) | schematic, cells before the final PTAT current and pedestal |
+| D | `make record BENCH=drift CORNER=typical` on records/lowdex.toml of commit 905eb9e (doc/records/drift.typical.txt) | cascade extracted, other blocks schematic, transistors |
 
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss with worst-case passives, 1.08 V,
 -20 °C) and fast_hot (ff with best-case passives, 1.32 V, 85 °C). Figures after trim use the
@@ -58,18 +58,18 @@ specification's, or the project's own where marked.
 |---|---|---|---|---|---|
 | Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB | A |
 | Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB | A |
-| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.21 dB | +0.64 dB | -0.88 dB | A |
+| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.55 dB | +0.64 dB | -0.87 dB | A |
 | Intercept after trim, each of 20 mismatch seeds, CI bench | within ±1 dB | -0.47 to -0.15 dB | | | M |
 | Untrimmed intercept, the same 20 seeds | | -1.93 to +2.31 dB | | | M |
 | Intercept after trim, each of 20 mismatch seeds, transistor record | within ±1 dB | -0.62 to -0.16 dB | | | B |
 | Untrimmed intercept, the same 20 seeds | | -1.59 to +3.19 dB | | | B |
 | Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.5 mV | 25.4 mV | 24.2 mV | A |
-| Output at -60 dBFS after trim | 0.2 V nominal | 0.206 V | 0.192 V | 0.209 V | A |
+| Output at -60 dBFS after trim | 0.2 V nominal | 0.210 V | 0.192 V | 0.209 V | A |
 | Output rise from -50 to -10 dBFS at mid codes | 300 to 500 mV | 374.3 mV | 384.0 mV | 360.6 mV | A |
 | The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV | A |
 | Settling within 1 dB after a 20 dB step, up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs | A |
 | Enable time, en to within 1 dB at -60 and -30 dBFS (project) | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs | A |
-| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.20, 0.10 mV | 0.010, 0.056 mV | 0.043, 0.037 mV | A |
+| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.26, 0.18 mV | 0.010, 0.056 mV | 0.063, 0.041 mV | A |
 | Input-referred noise, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | | A |
 | Supply current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | | A |
 | Op-amp phase margin into the pin load | at least 60° | 84.4° | 89.1° | 80.1° | A |
@@ -80,13 +80,15 @@ specification's, or the project's own where marked.
 | Model against transistors across the 60 dB sweep, mid codes | within 0.5 dB | 0.23 dB | | | M against A |
 | Log conformance of the model over 60 dB, mid codes (project) | at most 1.5 dB | 0.69 dB | 0.65 dB | 0.65 dB | M |
 | Log conformance over 70 dB (stretch, not met) | at most 1.5 dB | 2.02 dB | 1.82 dB | 2.29 dB | M |
-| Intercept drift over -20 to 85 °C at 1.2 V, codes held (stretch) | at most 0.01 dB/°C | +0.066 dB/°C, not in CI | | | D |
+| Intercept drift over -20 to 85 °C, codes from 27 °C and 1.2 V held at the corner's supply (stretch, not met) | at most 0.01 dB/°C | +0.055 dB/°C | +0.042 dB/°C | +0.063 dB/°C | M |
+| The same on transistors, typical | at most 0.01 dB/°C | +0.066 dB/°C | | | D |
 | Cascade gain from the coupled input to S6 | 54 to 66 dB (project) | 62.8 dB | 65.8 dB | 59.2 dB | C |
 
 The intercept holds at the three corners because the PTAT correction balances the supply
 sensitivity of the held intercept against its temperature drift. At a fixed 1.2 V the intercept
-therefore drifts about ±3 dB over -20 to 85 °C (source D reads -3.37 dB at -20 °C and +2.47 dB at
-85 °C). If your application holds the supply but sweeps temperature, allow for that drift or
+therefore drifts about ±3 dB over -20 to 85 °C (source D reads -3.65 dB at -20 °C and +2.19 dB at
+85 °C on transistors, and the model of source M -2.85 and +1.60 dB, so the model reads about 20%
+less drift). If your application holds the supply but sweeps temperature, allow for that drift or
 trim again at the operating temperature.
 
 ![Trimmed law and its error at three corners](law.png)
@@ -247,7 +249,7 @@ The standard error lines of the second call are left out above.
 The slopes in the left plot come from 3 µs a level, so they read about half the settled slope
 (the sweep's trim reads 9.36 mV/dB at code 8 at typical, where this plot reads 5.78 mV/dB). They
 show that every code step raises the slope. The right plot shows the taps
-stepped at the pins through the decoder at -30 dBFS, 3.3 to 4.0 mV a step at typical.
+stepped at the pins through the decoder at -30 dBFS, 3.3 to 3.9 mV a step at typical.
 
 ![Intercept of 20 seeds before and after trim](trim_spread.png)
 
@@ -261,7 +263,7 @@ offset and pole, the offset loop's range, the rectifier weights and knees, the p
 the DAC and the tap string) default to round design values. The model bench prints the set that
 it fits at each corner, and you can pass those to the instance. Against the transistors at
 typical it lies within 0.23 dB over the 60 dB sweep (source M). It models no noise. In the model
-bench its runs took 1/181 of the CPU of the transistors' 21-level sweep, and 1/32 with the core
+bench its runs took 1/179 of the CPU of the transistors' 21-level sweep, and 1/32 with the core
 and block runs that give its parameters.
 
 ## Layout
