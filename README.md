@@ -119,7 +119,8 @@ make channel
 ```
 
 It builds the decoder, draws and extracts the cascade, then runs its levels side by side and prints
-each run as it ends. It took 2 minutes 36 seconds on 8 cores, with the cascade extracted.
+each run as it ends. On commit e0088e1, with the build already made, it took 2 minutes 18 seconds on
+8 cores (cascade extracted, other blocks schematic) and read a span of 374.3 mV.
 
 Run the tests, as CI does (`.ci/run` installs what is missing, then calls this):
 
