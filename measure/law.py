@@ -2,7 +2,10 @@
 
 import math
 
+from trim.procedure import INTERCEPT_CODES, SLOPE_CODES
+
 SWEEP_LEVELS_DBFS = tuple(-60.0 + 3.0 * step for step in range(21))
+HELD_LEVELS_DBFS = (-60.0, -45.0, -30.0, -15.0, 0.0)
 INTERCEPT_TARGET_DBFS = -80.0
 
 
@@ -92,18 +95,73 @@ def reversals(values):
     return sum(1 for lower, upper in zip(values, values[1:]) if upper <= lower)
 
 
-def drift_per_c(intercepts):
-    """Fitted intercept drift over each span of neighbouring temperatures, in dB/C, and the steeper of them.
+def number(value, what):
+    """value as a finite float, or LawError naming what it was."""
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise LawError(f"{what} is {value!r}") from None
+    if not math.isfinite(result):
+        raise LawError(f"{what} is {value!r}")
+    return result
 
-    intercepts maps a temperature in C to the fitted intercept in dBFS at that temperature.
+
+def drift_per_c(intercepts, reference=27.0):
+    """Fitted intercept drift from the reference temperature to each other one, in dB/C, and the steeper of them.
+
+    intercepts maps a temperature in C to the fitted intercept in dBFS there. Each span is returned as
+    ((low, high), drift) in temperature order, so that with -20, 27 and 85 C the spans are the two halves.
     """
-    points = []
+    points = {}
     for temp, value in intercepts.items():
-        if value is None or not math.isfinite(float(value)) or not math.isfinite(float(temp)):
-            raise LawError(f"intercept at {temp!r} C is {value!r}")
-        points.append((float(temp), float(value)))
-    points.sort()
-    if len(points) < 2 or len({temp for temp, _ in points}) < len(points):
-        raise LawError(f"drift needs two or more distinct temperatures: {intercepts!r}")
-    spans = [((low, high), (upper - lower) / (high - low)) for (low, lower), (high, upper) in zip(points, points[1:])]
+        key = number(temp, "temperature")
+        if key in points:
+            raise LawError(f"temperature {temp!r} C appears twice")
+        points[key] = number(value, f"intercept at {temp!r} C")
+    reference = float(reference)
+    if reference not in points:
+        raise LawError(f"drift needs the intercept at {reference:g} C: {intercepts!r}")
+    others = sorted(temp for temp in points if temp != reference)
+    if not others:
+        raise LawError(f"drift needs a temperature other than {reference:g} C: {intercepts!r}")
+
+    # each span against the reference, with its ends in temperature order
+    spans = []
+    for temp in others:
+        low, high = min(temp, reference), max(temp, reference)
+        spans.append(((low, high), (points[high] - points[low]) / (high - low)))
     return spans, max((drift for _, drift in spans), key=abs)
+
+
+def held_line(levels, volts, expected=HELD_LEVELS_DBFS):
+    """Fitted line of a held-code run: slope in mV/dB, zero in dBFS and its error against -80 dBFS."""
+    slope, zero = fit_line(levels, volts, expected)
+    return {"slope_mv_db": slope * 1e3, "intercept_dbfs": zero, "intercept_error_db": intercept_error_db(zero)}
+
+
+def supply_shift_db(zeros, low_vdd, high_vdd, temps):
+    """Fitted zero at the high supply minus that at the low supply, in dB, at each of temps.
+
+    zeros maps (vdd, temperature) to the fitted zero in dBFS; every temperature asked for needs both supplies.
+    """
+    if not temps:
+        raise LawError("supply shift asked at no temperature")
+    if not high_vdd > low_vdd:
+        raise LawError(f"supplies {low_vdd!r} and {high_vdd!r} V are not in order")
+    found = {(number(vdd, "supply"), number(temp, "temperature")): value for (vdd, temp), value in zeros.items()}
+    shifts = {}
+    for temp in temps:
+        temp = number(temp, "temperature")
+        low, high = (number(found.get((number(vdd, "supply"), temp)), f"zero at {vdd!r} V and {temp:g} C") for vdd in (low_vdd, high_vdd))
+        shifts[temp] = high - low
+    return shifts
+
+
+def codes_at_end(slope_code, intercept_code, slope_codes=SLOPE_CODES, intercept_codes=INTERCEPT_CODES):
+    """Count of the two trim codes that sit at 0 or at the top of their range."""
+    count = 0
+    for code, size in ((slope_code, slope_codes), (intercept_code, intercept_codes)):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < size:
+            raise LawError(f"code {code!r} lies outside 0 to {size - 1}")
+        count += code in (0, size - 1)
+    return count

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from measure.law import SWEEP_LEVELS_DBFS, LawError, conformance_db, fit_line, min_step_mv, reversals, summary
+from measure.law import (HELD_LEVELS_DBFS, SWEEP_LEVELS_DBFS, LawError, codes_at_end, conformance_db, drift_per_c, fit_line, held_line,
+                         min_step_mv, reversals, summary, supply_shift_db)
 
 
 def line(level, slope=0.010, zero=-80.0):
@@ -106,29 +107,132 @@ def test_reversals_garbled(values):
         reversals(values)
 
 
-# intercept moving 1.05 dB from -20 to 85 C is 0.01 dB/C; the steeper span wins in either order
+# each half of the range against 27 C; the steeper half wins whichever it is and in either order
 @pytest.mark.parametrize("order", [1, -1])
-def test_drift_known_answer(order):
-    from measure.law import drift_per_c
-
-    items = [(-20, -80.0), (27, -79.8), (85, -78.95)][::order]
-    spans, worst = drift_per_c(dict(items))
+@pytest.mark.parametrize("cold, hot, worst", [(-80.94, -79.42, 0.02), (-80.47, -78.84, 0.02), (-80.47, -81.74, -0.03)])
+def test_drift_halves(order, cold, hot, worst):
+    items = [(-20, cold), (27, -80.0), (85, hot)][::order]
+    spans, steepest = drift_per_c(dict(items))
     assert [span for span, _ in spans] == [(-20.0, 27.0), (27.0, 85.0)]
-    assert spans[0][1] == pytest.approx(0.2 / 47)
-    assert spans[1][1] == pytest.approx(0.85 / 58)
-    assert worst == pytest.approx(0.85 / 58)
+    assert spans[0][1] == pytest.approx((-80.0 - cold) / 47)
+    assert spans[1][1] == pytest.approx((hot + 80.0) / 58)
+    assert steepest == pytest.approx(worst)
 
 
-def test_drift_sign_follows_temperature():
-    from measure.law import drift_per_c
+# every span ends at 27 C, not at its neighbour
+def test_drift_against_reference_only():
+    spans, steepest = drift_per_c({-20: -80.47, 0: -79.0, 27: -80.0, 85: -80.58})
+    assert dict(spans) == pytest.approx({(-20.0, 27.0): 0.01, (0.0, 27.0): -1.0 / 27, (27.0, 85.0): -0.01})
+    assert steepest == pytest.approx(-1.0 / 27)
 
-    _, worst = drift_per_c({85: -81.05, -20: -80.0})
-    assert worst == pytest.approx(-0.01)
 
-
-@pytest.mark.parametrize("intercepts", [{27: -80.0}, {27: -80.0, 85: math.nan}, {27: None, 85: -80.0}, {}])
+@pytest.mark.parametrize("intercepts", [
+    {27: -80.0},
+    {-20: -80.0, 85: -81.05},
+    {27: -80.0, 85: math.nan},
+    {27: None, 85: -80.0},
+    {27: -80.0, "hot": -80.0},
+    {27: -80.0, "27": -80.1, 85: -80.0},
+    {},
+])
 def test_drift_garbled_fails(intercepts):
-    from measure.law import drift_per_c
-
-    with pytest.raises((LawError, TypeError)):
+    with pytest.raises(LawError):
         drift_per_c(intercepts)
+
+
+# held line over five levels: 10 mV/dB through -80 dBFS, moved 1.5 dB up, or at twice the slope
+def held(slope=0.010, zero=-80.0):
+    return list(HELD_LEVELS_DBFS), [line(level, slope, zero) for level in HELD_LEVELS_DBFS]
+
+
+def test_held_levels():
+    assert HELD_LEVELS_DBFS == (-60.0, -45.0, -30.0, -15.0, 0.0)
+
+
+@pytest.mark.parametrize("slope, zero", [(0.010, -80.0), (0.010, -78.5), (0.010, -81.5), (0.020, -80.0)])
+def test_held_line_known(slope, zero):
+    figures = held_line(*held(slope, zero))
+    assert figures["slope_mv_db"] == pytest.approx(slope * 1e3)
+    assert figures["intercept_dbfs"] == pytest.approx(zero)
+    assert figures["intercept_error_db"] == pytest.approx(zero + 80.0)
+
+
+# 10 mV more at 0 dBFS: mean of the five levels -30 dBFS, their spread 2250 dB squared
+def test_held_line_is_fitted():
+    levels, volts = held()
+    volts[-1] += 0.010
+    figures = held_line(levels, volts)
+    slope = 0.010 + 0.010 * 30 / 2250
+    assert figures["slope_mv_db"] == pytest.approx(slope * 1e3)
+    assert figures["intercept_error_db"] == pytest.approx(-30 - 0.502 / slope + 80)
+    assert 0.45 < figures["intercept_error_db"] < 0.47
+
+
+def test_held_line_rejects_other_grids():
+    levels, volts = held()
+    with pytest.raises(LawError):
+        held_line(levels[:-1], volts[:-1])
+    with pytest.raises(LawError):
+        held_line(*sweep())
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "high"])
+def test_held_line_garbled_fails(bad):
+    levels, volts = held()
+    volts[2] = bad
+    with pytest.raises((LawError, TypeError, ValueError)):
+        held_line(levels, volts)
+
+
+# fitted zero at 1.32 V less that at 1.08 V, either way round
+def test_supply_shift_known():
+    zeros = {(1.08, -20): -80.3, (1.32, -20): -79.9, (1.08, 85): -79.0, (1.32, 85): -79.7, (1.2, 27): -80.0}
+    shifts = supply_shift_db(zeros, 1.08, 1.32, [-20, 85])
+    assert shifts == pytest.approx({-20.0: 0.4, 85.0: -0.7})
+
+
+@pytest.mark.parametrize("zeros, low, high, temps", [
+    ({(1.08, -20): -80.3}, 1.08, 1.32, [-20]),
+    ({(1.08, -20): -80.3, (1.32, -20): math.nan}, 1.08, 1.32, [-20]),
+    ({(1.08, -20): -80.3, (1.32, -20): None}, 1.08, 1.32, [-20]),
+    ({(1.08, -20): -80.3, (1.32, -20): -79.9}, 1.08, 1.32, []),
+    ({(1.08, -20): -80.3, (1.32, -20): -79.9}, 1.32, 1.08, [-20]),
+    ({(1.08, -20): -80.3, (1.32, -20): -79.9}, 1.08, 1.32, [-20, 27]),
+])
+def test_supply_shift_garbled_fails(zeros, low, high, temps):
+    with pytest.raises(LawError):
+        supply_shift_db(zeros, low, high, temps)
+
+
+@pytest.mark.parametrize("slope_code, intercept_code, count", [
+    (8, 16, 0), (1, 30, 0), (0, 16, 1), (15, 16, 1), (8, 0, 1), (8, 31, 1), (0, 31, 2), (15, 0, 2),
+])
+def test_codes_at_end(slope_code, intercept_code, count):
+    assert codes_at_end(slope_code, intercept_code) == count
+
+
+@pytest.mark.parametrize("slope_code, intercept_code", [(-1, 16), (16, 16), (8, 32), (8, -1), (None, 16), (8.0, 16), (True, 16), (8, "16")])
+def test_codes_at_end_garbled_fails(slope_code, intercept_code):
+    with pytest.raises(LawError):
+        codes_at_end(slope_code, intercept_code)
+
+
+# held conditions: the three corners' own rows, and the default for a crossing
+def test_held_conditions_table():
+    from benches.law import held_conditions
+
+    typical = held_conditions("typical", 1.2)
+    assert len(typical) == 9 and len(set(typical)) == 9
+    assert {(vdd, temp) for vdd in (1.08, 1.32) for temp in (-20, 85)} <= set(typical)
+    assert held_conditions("slow_cold", 1.08) == [(1.08, -20), (1.08, 27), (1.08, 85)]
+    assert held_conditions("fast_hot", 1.32) == [(1.32, -20), (1.32, 27), (1.32, 85)]
+
+
+@pytest.mark.parametrize("vdd, count", [(1.2, 7), (1.08, 5), (1.32, 5)])
+def test_held_conditions_default(vdd, count):
+    from benches.law import held_conditions
+
+    conditions = held_conditions("held_ss", vdd)
+    assert len(conditions) == count and len(set(conditions)) == count
+    assert {(supply, temp) for supply in (1.08, 1.32) for temp in (-20, 85)} <= set(conditions)
+    assert {(vdd, temp) for temp in (-20, 27, 85)} <= set(conditions)
