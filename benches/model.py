@@ -12,7 +12,8 @@ from pathlib import Path
 from benches.chip import (AVERAGE_S, COMMON_MODE_V, HOLD_S, IF_HZ, MID_INTERCEPT, MID_SLOPE, ROOT, SOURCE_OHMS, Channel,
                           SimulationError, amplitude, bench_options, bits, label)
 from benches.law import Tester
-from measure.law import SWEEP_LEVELS_DBFS, conformance_db, drift_per_c, fit_line, intercept_error_db, min_step_mv, summary
+from measure.law import (SWEEP_LEVELS_DBFS, codes_at_end, conformance_db, drift_per_c, fit_line, intercept_error_db, min_step_mv,
+                         summary)
 from measure.model import (FitError, dac_weights, fit_rectifier, fit_stage, input_offsets, intrinsic_gain, largest_difference_db,
                            line, rectify, sharing, stage_from_ratio, sum_diode, sum_node)
 from trim import CAL_LEVELS_DBFS, trim
@@ -38,7 +39,7 @@ BLOCK_CELLS = ("lim_stage", "lim_stage_in", "rectifier", "rectifier_in", "offset
 MODEL_STEP = "5n"
 LOOP_CROSSOVER_HZ = 80e3
 
-# drift: trim conditions, then the temperatures the codes are held at
+# trim conditions, and the temperatures the drift holds the codes at
 TRIM_CONDITIONS = {"temp": 27, "vdd": 1.2}
 DRIFT_TEMPS_C = (-20, 27, 85)
 
@@ -605,26 +606,30 @@ def model_bench():
 
 def trim_bench():
     seed = os.environ.get("SIGNOFF_SEED", "")
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
+    corner = os.environ.get("SIGNOFF_CORNER", "typical")
     core = Channel(core=True)
     blocks = Channel(core=True)
     models = Channel(core=True)
     transistors = Channel(core=True, options=bench_options())
-    print(f"model trim of mismatch seed {seed or 'none'}; figures come from the Verilog-A model unless named transistor_, "
-          "which come from transistor runs of the core", flush=True)
+    print(f"model trim of mismatch seed {seed or 'none'} at {corner}: trimmed and swept at {TRIM_CONDITIONS['temp']} C and "
+          f"{TRIM_CONDITIONS['vdd']:g} V with the corner's process and passives; figures come from the Verilog-A model unless "
+          "named transistor_, which come from transistor runs of the core", flush=True)
 
-    # this seed's parameters from its own core and the block runs
-    parameters, notes, _ = characterise(core, blocks, vdd)
+    # this seed's parameters from its own core and the block runs, at the trim conditions
+    parameters, notes, _ = characterise(core, blocks, TRIM_CONDITIONS["vdd"], TRIM_CONDITIONS)
     print_parameters(parameters, notes)
     model = Model(models, parameters)
 
-    # transistor trim of a chosen seed, alongside the model's
+    # transistor trim of a chosen seed at typical, alongside the model's
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         tester = Tester(transistors)
         transistor_job = None
         if seed.isdigit() and int(seed) in TRANSISTOR_SEEDS:
-            print(f"seed {seed} is also trimmed on transistors", flush=True)
-            transistor_job = pool.submit(trim, tester, log=lambda text: print(f"transistors: {text}", flush=True))
+            if corner == "typical":
+                print(f"seed {seed} is also trimmed on transistors", flush=True)
+                transistor_job = pool.submit(trim, tester, log=lambda text: print(f"transistors: {text}", flush=True))
+            else:
+                print(f"seed {seed} is trimmed on transistors at typical only, so that trim is skipped at {corner}", flush=True)
 
         # trim and sweep on the model
 
@@ -641,6 +646,7 @@ def trim_bench():
         print(f"untrimmed_slope_mv_db = {result.untrimmed_slope_v_db * 1e3:.4f}")
         print(f"untrimmed_intercept_error_db = {intercept_error_db(result.untrimmed_intercept_dbfs):.4f}")
         print(f"codes_at_limit = {int(result.at_limit)}")
+        print(f"codes_at_end = {codes_at_end(result.slope_code, result.intercept_code)}")
         print(f"slope_mv_db = {figures['slope_mv_db']:.4f}")
         print(f"conformance_db = {figures['conformance_db']:.4f}")
         print(f"intercept_error_db = {figures['intercept_error_db']:.4f}", flush=True)
