@@ -91,3 +91,29 @@ crossings: rtl
 	    --out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.txt 2>&1 || status=1; \
 	  grep -E "^(row |$$bench )" build/crossings/$${bench}_$$corner.txt | sed 's/^/  /'; \
 	done; done; exit $$status
+
+# the held intercept at the supply and temperature extremes of each process (drift bench), and the
+# rectifier gate margin at the skew processes (channel bench); one corner at a time, two ngspice
+# runs each, logs in build/crossings
+# signoff sim runs every row of a bench at the corner it is given, so the channel is held at its usual
+# common mode to leave out the two span runs of channel_common_mode.
+CROSSING_HELD ?= held_tt held_ss held_ff
+CROSSING_MARGIN ?= margin_fs margin_sf
+CROSSING_WORKERS ?= 2
+.PHONY: crossings-held crossings-margin crossing-runs
+crossings-held: all
+	@$(MAKE) --no-print-directory crossing-runs CROSSING_BENCH=drift CROSSING_RUN_CORNERS="$(CROSSING_HELD)" \
+	  CROSSING_FIGURES="^(slope_code|intercept_code|untrimmed_[a-z_]+|slope_v[0-9p_tm]+_mv_db|intercept_error_v[0-9p_tm]+_db|drift_[a-z0-9_]+|intercept_db_per_c|supply_shift_t[a-z0-9_]+|ngspice_runs|cpu_s) = "
+crossings-margin: all
+	@$(MAKE) --no-print-directory crossing-runs CROSSING_BENCH=channel CROSSING_RUN_CORNERS="$(CROSSING_MARGIN)" \
+	  CROSSING_FLAGS="--at vcm=0.6" CROSSING_FIGURES="^(span_mv|vth_r[06]_v|gate_over_drain_r[06]_v|gate_margin_r[06]_v|cpu_s) = "
+crossing-runs:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_RUN_CORNERS); do \
+	  out=build/crossings/$(CROSSING_BENCH)_$$corner; \
+	  echo "== crossing $(CROSSING_BENCH) at $$corner"; \
+	  LOWDEX_WORKERS=$(CROSSING_WORKERS) $(SIGNOFF) sim records/crossings.toml $(CROSSING_BENCH) --corner $$corner -j $(CROSSING_WORKERS) \
+	    $(CROSSING_FLAGS) --out $$out > $$out.txt 2>&1 || status=1; \
+	  grep -E "^(row |$(CROSSING_BENCH) )" $$out.txt | sed 's/^/  /'; \
+	  grep -hE "$(CROSSING_FIGURES)" $$out/spec/$(CROSSING_BENCH)/*/command.log | sed 's/^/  /'; \
+	done; exit $$status

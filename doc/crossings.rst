@@ -4,8 +4,9 @@ Crossings of the specification's ranges
 The three corners pair slow devices with cold and low supply, and fast devices with hot and high
 supply. The crossings below pair them the other way, and the passives against the transistors.
 Each block's shortest bench was run once at each crossing, from the schematic, with
-``make crossings`` (corners in ``records/crossings.toml``, logs in ``build/crossings``). CI does not
-run them.
+``make crossings`` (corners in ``records/crossings.toml``, logs in ``build/crossings``). The held
+intercept and the gate margin have targets of their own, ``make crossings-held`` and
+``make crossings-margin``. CI does not run them.
 
 +-----------------------+---------+-------+------+---------------+
 | Crossing              | Process | Vdd   | Temp | Res and cap   |
@@ -18,6 +19,21 @@ run them.
 +-----------------------+---------+-------+------+---------------+
 | fast_slow_passives    | ff      | 1.2 V | 27 C | wcs           |
 +-----------------------+---------+-------+------+---------------+
+| held_tt               | tt      | 1.2 V | 27 C | typical       |
++-----------------------+---------+-------+------+---------------+
+| held_ss               | ss      | 1.2 V | 27 C | wcs           |
++-----------------------+---------+-------+------+---------------+
+| held_ff               | ff      | 1.2 V | 27 C | bcs           |
++-----------------------+---------+-------+------+---------------+
+| margin_fs             | fs      | 1.08 V| -20 C| typical       |
++-----------------------+---------+-------+------+---------------+
+| margin_sf             | sf      | 1.08 V| -20 C| typical       |
++-----------------------+---------+-------+------+---------------+
+
+The held corners give the process and passives at the trim conditions. On each, the drift bench
+trims at 27 C and 1.2 V and then holds the codes at 1.08 and 1.32 V, each at -20 and 85 C, and at
+1.2 V at -20, 27 and 85 C. The margin corners run the channel bench at the skew processes where the
+rectifier gates come closest to threshold.
 
 Results
 -------
@@ -55,6 +71,111 @@ typical only, so their figures here are for information.
 | supply_current (supply), uA       | typical    | 342.4            | 247.4              | 289.5              | 277.6              |
 +-----------------------------------+------------+------------------+--------------------+--------------------+--------------------+
 
+Rectifier gate margin at the skew processes
+-------------------------------------------
+
+Run ``make crossings-margin``. The channel bench runs at margin_fs and margin_sf, with the source
+at 0.6 V common mode, and prints the rectifier gate margin at 0 dBFS (R0 on the coupled input,
+R6 on the last stage) against the threshold of the small devices at the operating point. The
+figures below are from one run of each (signoff sim, cascade extracted, other blocks schematic).
+These corners have no simulator setting of their own, so the bench ran at the tight setting.
+
++---------------------------------------+----------------+-----------+-----------+
+| Figure (channel)                      | Limit          | margin_fs | margin_sf |
++=======================================+================+===========+===========+
+| R0 gate over drain, V                 |                | 0.120     | 0.079     |
++---------------------------------------+----------------+-----------+-----------+
+| R0 threshold, V                       |                | 0.256     | 0.287     |
++---------------------------------------+----------------+-----------+-----------+
+| R0 gate margin, V                     | at least 0.1   | 0.136     | 0.208     |
++---------------------------------------+----------------+-----------+-----------+
+| R6 gate over drain, V                 |                | 0.142     | 0.099     |
++---------------------------------------+----------------+-----------+-----------+
+| R6 threshold, V                       |                | 0.254     | 0.287     |
++---------------------------------------+----------------+-----------+-----------+
+| R6 gate margin, V                     | at least 0.1   | 0.113     | 0.187     |
++---------------------------------------+----------------+-----------+-----------+
+| channel_corners: span_mv              | 300 to 500 mV  | 380.2     | 358.1     |
++---------------------------------------+----------------+-----------+-----------+
+| CPU, s                                |                | 390       | 397       |
++---------------------------------------+----------------+-----------+-----------+
+
+Both margins hold, and R6 at fs is the closest, 13 mV above the specification's 0.1 V. Note that
+``signoff sim`` runs every row of a bench at the corner it is given, so a run without
+``--at vcm=0.6`` also runs the two span runs of channel_common_mode (about 310 CPU s a corner).
+The run above was made that way, before the target held the common mode, and its span runs at
+0.2 and 1.0 V read the same 380.2 and 358.1 mV.
+
+Held intercept at the supply and temperature extremes
+-----------------------------------------------------
+
+Run ``make crossings-held``. On each held corner the drift bench trims at 27 C and 1.2 V, holds the
+codes at each condition, and fits a line over -60, -45, -30, -15 and 0 dBFS, every level its own
+25 us run. It prints the fitted intercept against -80 dBFS (row intercept_held, within 1.5 dB) and
+the slope at every condition, the drift of each half of the range against 27 C at 1.2 V, and the
+shift of the fitted zero from 1.08 to 1.32 V at -20 and 85 C. The held corners run at the tight
+setting, about 40 runs a corner.
+
+The tables will be filled from the run after the bias redesign (bias_cgm, sum_mirror, Iptat and
+the pedestal). They were not run on the current cells, where the same bench at the three sign-off
+corners (signoff sim, cascade extracted, other blocks schematic) read held intercepts from -6.06
+to +4.36 dB at typical, +0.69 to +4.99 dB at slow_cold and -5.92 to -1.25 dB at fast_hot.
+
+Fitted intercept against -80 dBFS, dB (limit within 1.5 dB):
+
++------------------+-----------+-----------+-----------+
+| Condition        | held_tt   | held_ss   | held_ff   |
++==================+===========+===========+===========+
+| 1.08 V, -20 C    | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.08 V, 85 C     | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.32 V, -20 C    | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.32 V, 85 C     | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.2 V, -20 C     | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 27 C      | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 85 C      | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+
+Fitted slope, mV/dB:
+
++------------------+-----------+-----------+-----------+
+| Condition        | held_tt   | held_ss   | held_ff   |
++==================+===========+===========+===========+
+| 1.08 V, -20 C    | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.08 V, 85 C     | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.32 V, -20 C    | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.32 V, 85 C     | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.2 V, -20 C     | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 27 C      | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 85 C      | not run   | not run   | not run   |
++------------------+-----------+-----------+-----------+
+
+Drift and supply shift:
+
++-------------------------------------------+-------------+-----------+-----------+-----------+
+| Figure (drift)                            | Limit       | held_tt   | held_ss   | held_ff   |
++===========================================+=============+===========+===========+===========+
+| intercept_db_per_c, worse half at 1.2 V   | within 0.01 | not run   | not run   | not run   |
+|                                           | dB/C        |           |           |           |
++-------------------------------------------+-------------+-----------+-----------+-----------+
+| supply_shift_db at -20 C                  | within 0.5  | not run   | not run   | not run   |
+|                                           | dB (tt)     |           |           |           |
++-------------------------------------------+-------------+-----------+-----------+-----------+
+| supply_shift_db at 85 C                   | within 0.5  | not run   | not run   | not run   |
+|                                           | dB (tt)     |           |           |           |
++-------------------------------------------+-------------+-----------+-----------+-----------+
+
 Findings
 --------
 
@@ -69,6 +190,7 @@ devices are fast and hot, and the stage gain reads high at slow_cold_high_vdd. T
 high-pass corner stays below the specification's 200 kHz at every crossing, but lies above the
 plan's 100 kHz at slow_cold_high_vdd.
 
-The intercept is not one of these benches. The held-code runs of the Iptat sizing show that ss at
-85 C and 1.08 V reads +6.2 dB, so a drift record at the crossings will miss the intercept row
-until the supply sensitivity described in doc/notes/intercept_fast_hot.rst is taken out.
+The held intercept misses its row on the current cells wherever the supply or the temperature
+leaves 1.2 V and 27 C, because Iptat balances the supply sensitivity against the drift only at
+the two sign-off extremes (doc/notes/intercept_fast_hot.rst). The held crossings are therefore
+left for the redesigned bias.
