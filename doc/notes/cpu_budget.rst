@@ -121,3 +121,71 @@ which seeds 10 and 11 on transistors took about 180 each, settle 788, enable 642
 drift 258. The load average reached about 15 on 8 cores during the run, and the total came within
 0.7 CPU minutes of the 200-minute budget, so the next bench that CI gains must pay for itself.
 The decoder's flow took 1.9 CPU minutes in a signoff sim run of its own.
+
+Held intercept and the trim at the corners
+------------------------------------------
+
+The drift bench is now the transistor bench of the held intercept. It trims at 27 C and 1.2 V as
+the sweep does, then runs five levels at each condition of its corner, every level its own 25 us
+run: nine conditions at typical and three at slow_cold and fast_hot. The model's drift moved to
+the bench model_drift unchanged, and the model's 20-seed trim also runs at slow_cold and
+fast_hot, where it skips the transistor trims of seeds 10 and 11.
+
+Each figure below is the CPU that a bench printed, summed over its runs. The new runs are from
+``signoff sim`` with ``LOWDEX_WORKERS=2``, one bench at one corner at a time (cascade extracted,
+other blocks schematic). The rest is from the last clean-clone CI run.
+
+=========================  =========  ==========  =========  ==============================
+Bench                      typical    slow_cold   fast_hot   Runs and wall time
+=========================  =========  ==========  =========  ==============================
+drift (transistors)        1907       1057        711        53, 21 and 21 runs; 18, 11 and
+                                                             9 minutes
+trim (model, 20 seeds)     863        450         449        10 minutes at each new corner
+model_drift (model)                                          258 in all, not rerun
+=========================  =========  ==========  =========  ==============================
+
+At typical the trim part of the drift bench took 164 CPU s and each condition 151 to 221 s. One
+run (1.08 V, -20 C, 0 dBFS) stalled with 'timestep too small' at the typical setting and was run
+again at the tight setting. At slow_cold, whose setting is gear at reltol 2e-4 with a 10 ns step,
+a condition took 280 to 314 s.
+
+CPU by bench, in CPU seconds summed over corners and samples:
+
+=========================  ==========  ==========
+Bench                      Before      After
+=========================  ==========  ==========
+sweep                      3952        3952
+drift (transistors)                    3675
+trims                      1450        1450
+trim                       863         1762
+channel                    1240        1240
+model                      1013        1013
+settle                     788         788
+enable                     642         642
+ripple                     368         368
+model_drift (was drift)    258         258
+Command benches            10574       15148
+Whole CI run, minutes      199.3       about 276
+=========================  ==========  ==========
+
+The whole run would grow by 76 CPU minutes, and by 6 to 24% more under CI's load, to about 276 to
+294 minutes. That is past the 240-minute budget, and no row was cut. These cuts are open, each
+with what it would save at the figures above:
+
+- The typical drift's runs at 1.08 and 1.32 V at 27 C (363 s, 6.1 minutes), which would leave the
+  supply shift at -20 and 85 C only.
+- The transistor trims of seeds 10 and 11 at typical, moved to ``make records`` (about 360 s,
+  6 minutes). The model's per-seed trim would then have no same-draw transistor check in CI.
+- The typical setting (trap at reltol 3e-4, 20 ns) for the drift bench at slow_cold, if the
+  comparison of doc/notes/sim_options.rst clears it at 1.08 V from -20 to 85 C. A level took
+  60 CPU s on average at slow_cold against 38 s at typical, so this would save about 350 s
+  (5.8 minutes, estimated, not run).
+- model_drift moved to the records (258 s, 4.3 minutes). It reads the drift through the model, and
+  intercept_drift now reads it on transistors, but its project stretch row would leave CI.
+
+Together these save about 22 minutes and still leave the run near 254 minutes. The larger saving
+is the trim and the corner's own condition, which the drift bench repeats after the sweep at every
+corner: 496 s of trim and 682 s at the corner's own supply and temperature, 19.6 minutes in all.
+Benches share no results, and the locked rows read the sweep's figures and drift's figures from
+two benches, so that saving needs one bench to print both sets of figures under names the lock
+does not have today.
