@@ -8,7 +8,7 @@ vss vss 0 0
 
 * The stage tails come from the constant-gm cell, because an ideal 5 uA lets the stage
 * gain, and so the loop crossover, follow temperature and the rppd corner.
-xcgm vdd vss vdd vbn iptat bias_cgm
+xcgm vdd vss vdd vbn iptat vstage bias_cgm
 vptat iptat vss 0.35
 ibr vdd vbr 0.85u
 xmbr vbr vbr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

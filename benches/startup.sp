@@ -9,8 +9,8 @@ ven en 0 dc {vdd} pwl(0 0 {ramp} {vdd} 10u {vdd} 10.1u 0 15u 0 15.1u {vdd})
 ib vdd ibias dc 10u
 
 * place the bias blocks
-xcgm vdd 0 en vbn iptat bias_cgm
-xref vdd 0 ibias en 0 vdd vdd vdd vbr ifix istr iamp igm ref_bias
+xcgm vdd 0 en vbn iptat vstage bias_cgm
+xref vdd 0 ibias en 0 vdd vdd vdd vbr ifix istr iamp igm vstage ref_bias
 
 * load vbn with the stage tails, 30 units with the measured one
 xtails tail vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u m=29

@@ -19,8 +19,8 @@ xcore vdd vss inp inn ibias en
 + sl3 sl2 sl1 sl0 pd rssi
 
 * bias
-xref vdd vss ibias en sl3 sl2 sl1 sl0 vbr vg istr iamp igm ref_bias $ ifix sourced into vg
-xcgm vdd vss en vbn vg bias_cgm $ iptat sunk from vg
+xref vdd vss ibias en sl3 sl2 sl1 sl0 vbr vg istr iamp igm vstage ref_bias $ ifix sourced into vg
+xcgm vdd vss en vbn vg vstage bias_cgm $ iptat sunk from vg
 xstr vss istr
 + tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
 + vref icpt_string

@@ -1,5 +1,5 @@
 * Bench-current mirror and slope DAC
-.subckt ref_bias vdd vss ibias en sl3 sl2 sl1 sl0 vbr ifix istr iamp igm
+.subckt ref_bias vdd vss ibias en sl3 sl2 sl1 sl0 vbr ifix istr iamp igm vstage
 
 * invert enable
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
@@ -19,7 +19,8 @@ xgm igm gn vss vss sg13_lv_nmos w=2u l=5u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 2 uA
 xnp gp gn vss vss sg13_lv_nmos w=4u l=4.3u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u $ two units, longer than the diode to offset its higher drain voltage
 xpd gp gp vdd vdd sg13_lv_pmos w=18u l=8u ng=9 as=5.4p ad=5.4p ps=41.4u pd=41.4u $ nine units take 5 uA, long for output resistance
 xstr istr gp vdd vdd sg13_lv_pmos w=36u l=8u ng=18 as=10.8p ad=10.8p ps=82.8u pd=82.8u $ 18 units give 10 uA
-xfix ifix gp vdd vdd sg13_lv_pmos w=7.06u l=8u ng=4 as=2.1p ad=2.1p ps=16.5u pd=16.5u $ 1.97 uA, lowered with Iptat so that the tap stays mid-range at 27 C
+xfix ifix gp vdd vdd sg13_lv_pmos w=6.09u l=8u ng=4 as=1.83p ad=1.83p ps=14.5u pd=14.5u $ 1.74 uA, so that Rf Ifix and Vref cancel with supply as well as with the rppd corner
+xsk ifix gn vss vss sg13_lv_nmos w=0.87u l=10u as=0.26p ad=0.26p ps=2.3u pd=2.3u $ 0.44 uA back from the pedestal, for the temperature correction's share at 27 C; its drain sits near the bench diode's
 xoffp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
 
 * scale the rectifier unit with the slope code
@@ -32,17 +33,41 @@ xu2 db2 gn vss vss sg13_lv_nmos w=2u l=20u ng=4 as=0.6p ad=0.6p ps=6.4u pd=6.4u 
 xsw2 ds sl2 db2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xu3 db3 gn vss vss sg13_lv_nmos w=4u l=20u ng=8 as=1.2p ad=1.2p ps=12.8u pd=12.8u $ eight units
 xsw3 ds sl3 db3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xps ds ds vdd vdd sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 3.4 to 5.2 uA of dac current
-xpv vbr ds vdd vdd sg13_lv_pmos w=2.29u l=4u as=0.687p ad=0.687p ps=5.18u pd=5.18u $ 0.68 uA a unit at code 0
-xoffs ds en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
+xps dsp dsp vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=4.8p ad=4.8p ps=33.2u pd=33.2u $ 3.4 to 5.2 uA of dac current, wide for a low saturation voltage
+xpv er dsp vdd vdd sg13_lv_pmos w=9.16u l=4u as=2.75p ad=2.75p ps=19.3u pd=19.3u $ 0.68 uA a unit at code 0, wide so that it holds its current at 0.25 V across it
+xoffs dsp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
 
-* set vbr with four rectifier units
-xr vbr vbr vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.2p ad=1.2p ps=10.4u pd=10.4u $ four rectifier tail units
+* hold the dac drains
+* The dac sum node would follow vdd one VSG below it, and even at L = 20 um the units' current
+* then moves about 10%/V, so xdc holds it one VGS under er, which is flat with supply.
+xdc dsp er ds vss sg13_lv_nmos w=20u l=1u ng=2 as=5.4p ad=5.4p ps=42.6u pd=42.6u $ weak inversion, so dsp needs little above ds at slow_cold
+
+* start the dac loop
+* xdc conducts only once er is up, and er comes from the dac through xdc, so a weak pull-up opens
+* xsc around xdc until vbr rises after en.
+xsu1 st enb sx1 vdd sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u $ weak pull-up as three 10 um sections
+xsu2 sx1 enb sx2 vdd sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xsu3 sx2 enb vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xsb st vbr vss vss sg13_lv_nmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ senses vbr, over 0.28 V at every corner once running
+xsc dsp st ds vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ passes the dac current until vbr is up
+
+* set vbr with four rectifier units held at the rectifier tail voltage
+* xqr copies the two devices of a rectifier pair at four units, so xr drains where the rectifier
+* tails do and follows them with vdd. xfr shifts er down to vbr, and xcr keeps that loop's crossing
+* under the pole of the tail gates on vbr.
+xqr dr vstage er vss sg13_lv_nmos w=25u l=5u ng=3 as=5.8p ad=4.2p ps=35u pd=22.8u $ a rectifier pair at four times its density, so dr sits about 50 mV under the rectifier tails and its gate charge, which vstage swings at enable, stays small against er
+xr dr vbr vss vss sg13_lv_nmos w=3.54u l=4u ng=4 as=1.06p ad=1.06p ps=9.8u pd=9.8u $ four rectifier tail units, 12% narrow, which sets the slope at mid code near 9.8 mV/dB
+xfr vdd er vbr vss sg13_lv_nmos w=2u l=2u as=0.6p ad=0.6p ps=4.6u pd=4.6u $ follower, narrow so that er leaves xqr its drain voltage at ff and 85 C
+xfrb vbr gn vss vss sg13_lv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ half a 2.5 uA unit through the follower
+xcr er vss cap_cmim w=30u l=30u $ about 1.3 pF
 xoffr vbr enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
+xoffe er enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
+xofft st enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum, carries no dc current
 
 * add wiring loads
 cwgn gn vss 10f
 cwgp gp vss 5f
 cwds ds vss 10f
+cwdsp dsp vss 5f
 cwvbr vbr vss 20f
 .ends
