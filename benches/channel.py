@@ -17,6 +17,12 @@ OVERDRIVE = {
     "r0": "max(v(xdut.cinp),v(xdut.cinn))-v(xdut.isum)",
     "r6": "max(v(xdut.s6p),v(xdut.s6n))-v(xdut.isum)",
 }
+# sum mirror headroom at full swing: the diode's and the copy's source-drain voltages, and isum
+HEADROOM = {
+    "sum_diode_vsd": ("max", "v(vdd)-v(xdut.isum)"),
+    "sum_copy_vsd": ("min", "v(vdd)-v(xdut.xsum.b)"),
+    "isum_low": ("min", "v(xdut.isum)"),
+}
 REST_NODES = ("vdd", "xdut.vbr", "xdut.isum", "xdut.cinp", "xdut.cinn", "xdut.s6p", "xdut.s6n")
 REPLICAS = {"r0": ("rectifier_in", "xdut.cinp", "xdut.cinn"), "r6": ("rectifier", "xdut.s6p", "xdut.s6n")}
 SMALL_DEVICES = ("xmas", "xmbs")
@@ -81,6 +87,10 @@ def full_swing_run(channel):
         extra.append(f"bover_{name} over_{name} 0 v={expression}")
         saves.append(f"v(over_{name})")
         measures[f"over_{name}"] = f"max v(over_{name}) from={FULL_SWING_FROM_S:.9e} to={FULL_SWING_HOLD_S:.9e}"
+    for name, (kind, expression) in HEADROOM.items():
+        extra.append(f"bhead_{name} head_{name} 0 v={expression}")
+        saves.append(f"v(head_{name})")
+        measures[name] = f"{kind} v(head_{name}) from={FULL_SWING_FROM_S:.9e} to={FULL_SWING_HOLD_S:.9e}"
     for node in REST_NODES:
         saves.append(f"v({node})")
         measures[f"rest_{node_name(node)}"] = f"find v({node}) at=0"
@@ -126,6 +136,8 @@ def main():
             print(f"vth_{name}_v = {threshold:.4f}")
             print(f"gate_over_drain_{name}_v = {full[f'over_{name}']:.4f}")
             print(f"gate_margin_{name}_v = {threshold - full[f'over_{name}']:.4f}")
+        for name in HEADROOM:
+            print(f"{name}_v = {full[name]:.4f}")
 
     # runs of both channels
     used = [channel] if core is channel else [channel, core]

@@ -5,7 +5,10 @@
 xp1 isum isum vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u $ W/L 40 in 10 um fingers keeps vsg near 0.36 V at 5 uA, so the rectifier drains stay high
 xp2 b isum vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u $ matches xp1, separate instance for mismatch
 
-* The diode-connected xp3 drops the copy's drain by one vsg, so xp2 sees nearly the vsd of xp1.
+* xp3 holds b one vsg over node a, not under vdd, so xp2's source-drain voltage follows the supply
+* (0.19 V at 0 dBFS at slow_cold against 0.43 V across xp1). The replica current is taken out ahead
+* of this mirror, so its ratio error scales the signal current alone, which is a slope term that
+* the trim absorbs at 27 C and 1.2 V.
 xp3 a a b b sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=104u pd=83u $ same density as xp1, own well, so its drop tracks the diode
 
 * NMOS self-cascode mirror into vg
