@@ -17,6 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from benches.chip import IF_HZ, label  # noqa: E402
+from benches.law import HELD_CONDITIONS, SUPPLY_RANGE_V, condition_tag  # noqa: E402
 from benches.settle import AFTER_S, BEFORE_S, STEPS  # noqa: E402
 from measure.law import SWEEP_LEVELS_DBFS, LawError, fit_line  # noqa: E402
 from measure.settle import SettleError, read_columns  # noqa: E402
@@ -27,9 +28,10 @@ SEEDS = 20
 SLOPE_CODES, INTERCEPT_CODES = 16, 32
 CONFORMANCE_LIMIT_DB = 1.5
 INTERCEPT_TRIM_LIMIT_DB = 1.0
+HELD_LIMIT_DB = 1.5
 SETTLE_LIMIT_US = 20.0
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-PLOTS = ("law", "trims", "trim_spread", "settle", "layout")
+PLOTS = ("law", "trims", "trim_spread", "settle", "held", "layout")
 
 
 class PlotError(RuntimeError):
@@ -346,6 +348,53 @@ def plot_settle(run, label_text, output):
     save(figure, output)
 
 
+def held_series(run):
+    """Held intercept error at each corner and supply as (temperatures, errors in dB), in temperature order."""
+    series, kinds = {}, set()
+    for corner in CORNERS:
+        path = bench_log(run, "drift", corner)
+        print(f"plot: reading {path}", flush=True)
+        found = figures(path)
+        kinds.add(netlist_kind(path.parent))
+        for vdd in sorted({supply for supply, _ in HELD_CONDITIONS[corner]}):
+            temps = sorted(temp for supply, temp in HELD_CONDITIONS[corner] if supply == vdd)
+            errors = pick(found, [f"intercept_error_{condition_tag(vdd, temp)}_db" for temp in temps], path)
+            series[corner, vdd] = (temps, errors)
+    return series, kinds
+
+
+# held intercept against temperature
+def plot_held(run, label_text, output):
+    series, kinds = held_series(run)
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for (corner, vdd), (temps, errors) in series.items():
+        print(f"plot: held {corner} {vdd:.2f} V: "
+              f"{', '.join(f'{error:+.2f} dB at {temp} C' for temp, error in zip(temps, errors))}", flush=True)
+        style = "--" if vdd == SUPPLY_RANGE_V[0] else "-." if vdd == SUPPLY_RANGE_V[1] else "-"
+        marker, size = ("o", 3) if corner == "typical" else ("s" if corner == "slow_cold" else "^", 6)
+        axes.plot(temps, errors, linestyle=style, marker=marker, markersize=size, color=COLOURS[corner],
+                  label=f"{corner}, {vdd:.2f} V")
+
+    # limits, with every point kept inside the axes
+    for limit in (-HELD_LIMIT_DB, HELD_LIMIT_DB):
+        axes.axhline(limit, color="red", linewidth=0.8, linestyle=":",
+                     label=f"limits, ±{HELD_LIMIT_DB:g} dB" if limit > 0 else None)
+    values = [error for _, errors in series.values() for error in errors]
+    axes.set_ylim(min(-2.0, min(values) - 0.3), max(2.0, max(values) + 0.3))
+    ticks = sorted({temp for temps, _ in series.values() for temp in temps})
+    axes.set_xticks(ticks)
+    axes.set_xlim(ticks[0] - 10, ticks[-1] + 10)
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Intercept against -80 dBFS (dB)")
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, ncol=2)
+    title(figure, "Intercept with the codes from 27 C and 1.2 V held, by supply and temperature (drift bench)",
+          f"{label_text}; {' / '.join(sorted(kinds))}")
+    figure.tight_layout()
+    save(figure, output)
+
+
 # drawn cascade, rendered by layout/plot.py
 def plot_layout(image, label_text, output):
     path = Path(image)
@@ -406,6 +455,8 @@ def main(argv=None):
                 plot_trim_spread(options.run, label_text, options.record, options.trim_source, out / "trim_spread.png")
             if "settle" in wanted:
                 plot_settle(options.run, label_text, out / "settle.png")
+            if "held" in wanted:
+                plot_held(options.run, label_text, out / "held.png")
     except PlotError as problem:
         print(f"plot: failed: {problem}", file=sys.stderr)
         return 1
