@@ -9,6 +9,7 @@ from benches.chip import label
 from measure.law import SWEEP_LEVELS_DBFS
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 SPEC = importlib.util.spec_from_file_location("plot_datasheet", ROOT / "scripts" / "plot_datasheet.py")
 plot = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plot)
@@ -130,3 +131,71 @@ def test_tone_of_a_known_waveform():
     assert plot.tone_mv(times, volts, 1e-6, 6e-6, 6e6) < 0.01
     with pytest.raises(plot.PlotError, match="does not cover"):
         plot.tone_mv(times, volts, 1e-6, 7e-6, 2e6)
+
+
+def drift_run(tmp_path, cases=None, spoil=None):
+    """A run folder whose drift logs are the typed-in cases, one a corner, optionally spoilt."""
+    cases = {corner: f"held_{corner}.log" for corner in plot.CORNERS} | (cases or {})
+    for corner, case in cases.items():
+        folder = tmp_path / "spec" / "drift" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(EXTRACTED_CELLS)
+        text = (CASES / case).read_text()
+        (folder / "command.log").write_text(spoil(corner, text) if spoil else text)
+    return tmp_path
+
+
+def test_held_series_from_typed_cases(tmp_path):
+    print("held intercept of the typed-in drift logs, 1.08 V at typical printed 85 C first")
+    series, kinds = plot.held_series(drift_run(tmp_path))
+    assert series == {
+        ("typical", 1.08): ([-20, 27, 85], [-0.6143, 0.2290, 1.1025]),
+        ("typical", 1.2): ([-20, 27, 85], [-0.4213, 0.0871, 0.6342]),
+        ("typical", 1.32): ([-20, 27, 85], [-1.0537, -0.3318, 0.4476]),
+        ("slow_cold", 1.08): ([-20, 27, 85], [0.9134, 1.2751, 1.6208]),
+        ("fast_hot", 1.32): ([-20, 27, 85], [-1.3702, -0.8125, -0.1964]),
+    }
+    assert kinds == {"cascade extracted, other blocks schematic"}
+
+
+def test_held_plot_written(tmp_path):
+    print("held plot from the typed-in drift logs")
+    run = drift_run(tmp_path / "run")
+    plot.plot_held(run, "test run", tmp_path / "held.png")
+    assert (tmp_path / "held.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("cases, reason", [
+    ({"fast_hot": "held_fast_hot_cut.log"}, r"fast_hot/command.log: intercept_error_v1p32_tp85_db missing"),
+    ({"slow_cold": "held_slow_cold_garbled.log"}, r"slow_cold/command.log:3: intercept_error_v1p08_tp27_db is 'l.2751'"),
+])
+def test_cut_or_garbled_drift_case_fails(tmp_path, cases, reason):
+    print(f"drift case {', '.join(cases.values())}")
+    run = drift_run(tmp_path / "run", cases)
+    with pytest.raises(plot.PlotError, match=reason):
+        plot.plot_held(run, "test run", tmp_path / "held.png")
+    assert not (tmp_path / "held.png").exists()
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (lambda corner, text: text.replace("intercept_error_v1p20_tp27_db = 0.0871\n", "", 1),
+     r"typical/command.log: intercept_error_v1p20_tp27_db missing"),
+    (lambda corner, text: text + "intercept_error_v1p08_tm20_db = -0.6143\n",
+     r"typical/command.log: intercept_error_v1p08_tm20_db printed 2 times"),
+    (lambda corner, text: text.replace("= -0.1964", "= nan", 1), r"fast_hot/command.log:6: intercept_error_v1p32_tp85_db is nan"),
+    (lambda corner, text: text.replace("= 1.6208", "= inf", 1), r"slow_cold/command.log:6: intercept_error_v1p08_tp85_db is inf"),
+])
+def test_spoilt_drift_log_fails(tmp_path, spoil, reason):
+    print(f"spoilt drift log: {reason.split(': ', 1)[1]}")
+    run = drift_run(tmp_path / "run", spoil=spoil)
+    with pytest.raises(plot.PlotError, match=reason):
+        plot.plot_held(run, "test run", tmp_path / "held.png")
+    assert not (tmp_path / "held.png").exists()
+
+
+def test_drift_corner_missing_fails(tmp_path):
+    print("a run without the drift bench at slow_cold")
+    run = drift_run(tmp_path / "run")
+    (run / "spec" / "drift" / "slow_cold" / "command.log").unlink()
+    with pytest.raises(plot.PlotError, match=r"slow_cold/command.log: missing"):
+        plot.held_series(run)
