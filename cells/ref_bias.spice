@@ -23,16 +23,24 @@ xfix ifix gp vdd vdd sg13_lv_pmos w=7.06u l=8u ng=4 as=2.1p ad=2.1p ps=16.5u pd=
 xoffp gp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
 
 * scale the rectifier unit with the slope code
-xbase ds gn vss vss sg13_lv_nmos w=14u l=20u ng=28 as=4.2p ad=4.2p ps=44.8u pd=44.8u $ 28 units rather than 30 offset the mirror compression at high codes
-xu0 db0 gn vss vss sg13_lv_nmos w=0.5u l=20u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ one unit; each bit is one device of its units, so its mismatch scales with its area
+* Every DAC device is a stack of two 10 um halves with one gate, to stay inside the model's fitted
+* length. The stack carries about 11 percent less than the single 20 um device that the model gave
+* outside its range, so each finger is 0.565 um wide, which restores the DAC current at typical.
+xbase1 base_stack gn vss vss sg13_lv_nmos w=15.82u l=10u ng=28 as=4.76p ad=4.76p ps=48.4u pd=48.4u $ 28 units rather than 30 offset the mirror compression at high codes
+xbase2 ds gn base_stack vss sg13_lv_nmos w=15.82u l=10u ng=28 as=4.76p ad=4.76p ps=48.4u pd=48.4u $ upper half of the stack
+xu01 u0_stack gn vss vss sg13_lv_nmos w=0.565u l=10u as=0.17p ad=0.17p ps=1.73u pd=1.73u $ one unit; each bit is one device of its units, so its mismatch scales with its area
+xu02 db0 gn u0_stack vss sg13_lv_nmos w=0.565u l=10u as=0.17p ad=0.17p ps=1.73u pd=1.73u $ upper half of the stack
 xsw0 ds sl0 db0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum, in series with a current source
-xu1 db1 gn vss vss sg13_lv_nmos w=1u l=20u ng=2 as=0.3p ad=0.3p ps=3.2u pd=3.2u $ two units
+xu11 u1_stack gn vss vss sg13_lv_nmos w=1.13u l=10u ng=2 as=0.34p ad=0.34p ps=3.46u pd=3.46u $ two units
+xu12 db1 gn u1_stack vss sg13_lv_nmos w=1.13u l=10u ng=2 as=0.34p ad=0.34p ps=3.46u pd=3.46u $ upper half of the stack
 xsw1 ds sl1 db1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xu2 db2 gn vss vss sg13_lv_nmos w=2u l=20u ng=4 as=0.6p ad=0.6p ps=6.4u pd=6.4u $ four units
+xu21 u2_stack gn vss vss sg13_lv_nmos w=2.26u l=10u ng=4 as=0.68p ad=0.68p ps=6.92u pd=6.92u $ four units
+xu22 db2 gn u2_stack vss sg13_lv_nmos w=2.26u l=10u ng=4 as=0.68p ad=0.68p ps=6.92u pd=6.92u $ upper half of the stack
 xsw2 ds sl2 db2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xu3 db3 gn vss vss sg13_lv_nmos w=4u l=20u ng=8 as=1.2p ad=1.2p ps=12.8u pd=12.8u $ eight units
+xu31 u3_stack gn vss vss sg13_lv_nmos w=4.52u l=10u ng=8 as=1.36p ad=1.36p ps=13.8u pd=13.8u $ eight units
+xu32 db3 gn u3_stack vss sg13_lv_nmos w=4.52u l=10u ng=8 as=1.36p ad=1.36p ps=13.8u pd=13.8u $ upper half of the stack
 xsw3 ds sl3 db3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xps ds ds vdd vdd sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 3.4 to 5.2 uA of dac current
+xps ds ds vdd vdd sg13_lv_pmos w=4u l=4u as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 4.6 to 7.0 uA of dac current at typical
 xpv vbr ds vdd vdd sg13_lv_pmos w=2.29u l=4u as=0.687p ad=0.687p ps=5.18u pd=5.18u $ 0.68 uA a unit at code 0
 xoffs ds en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, carries no dc current
 
