@@ -27,6 +27,10 @@ EDGE_S = 10e-9
 MAX_STEP = bench_max_step()
 TOLERANCE_DB = 1.0
 SHUNT_OHMS = 1e10
+BENCH_CURRENT_A = 10e-6
+# Each level runs twice: with the bench current flowing before en, and with the bench current
+# switched on by the same edge as en, as a receiver does that saves the disabled macro's draw.
+CASES = (("", False), ("ibias_", True))
 
 FATAL = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                    r"unable to open|no such command|too (few|many) parameters|undefined parameter|could not find|"
@@ -99,8 +103,36 @@ def enable_times(runs, references, tolerance_db=TOLERANCE_DB):
     return results, volts_per_db
 
 
-def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=None, max_step=MAX_STEP):
-    """The macro at mid codes with a steady sine, en rising at enable_at; with enable_at None, en high from the start on the core."""
+def case_figures(cases, references):
+    """Enable time of every case and level, in order, as (case, level, seconds, settled).
+
+    cases maps a case prefix to its runs, as enable_times takes them. A run that ends outside the
+    band counts as its whole watch after en, so that it fails the row rather than vanish from it.
+    """
+    if not cases:
+        raise EnableError("no enable runs")
+    rows = []
+    for case, runs in cases.items():
+        results, _ = enable_times(runs, references)
+        for level in sorted(runs):
+            settled = results[level] is not None
+            rows.append((case, level, results[level] if settled else AFTER_ENABLE_S, settled))
+    return rows
+
+
+def rising(name, nodes, at, high):
+    """A source that holds 0 until at, then rises to high over one edge."""
+    return f"{name} {nodes} dc 0 pwl(0 0 {at:.9e} 0 {at + EDGE_S:.9e} {high})"
+
+
+def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=None, max_step=MAX_STEP,
+         switched_bias=False):
+    """The macro at mid codes with a steady sine, en rising at enable_at; with enable_at None, en high from the start on the core.
+
+    With switched_bias, the bench current is off until en rises and comes on with the same edge.
+    """
+    if switched_bias and enable_at is None:
+        raise EnableError("a switched bench current needs an enable edge")
     lines = [f"* lowdex {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"', f".options {options}"]
 
     # shunt every node to ground
@@ -110,11 +142,15 @@ def deck(name, header, netlist, top, dbfs, enable_at, stop, options, conditions=
     lines.append(f".options rshunt={SHUNT_OHMS:g}")
     if conditions:
         lines += [f".temp {conditions['temp']}", f".param vdd={conditions['vdd']}"]
-    lines += ["vsupply vdd 0 {vdd}", "ibench vdd ibias dc 10u"]
+    lines.append("vsupply vdd 0 {vdd}")
+    if switched_bias:
+        lines.append(rising("ibench", "vdd ibias", enable_at, f"{BENCH_CURRENT_A:g}"))
+    else:
+        lines.append(f"ibench vdd ibias dc {BENCH_CURRENT_A:g}")
     if enable_at is None:
         lines.append("venable en 0 {vdd}")
     else:
-        lines.append(f"venable en 0 dc 0 pwl(0 0 {enable_at:.9e} 0 {enable_at + EDGE_S:.9e} {{vdd}})")
+        lines.append(rising("venable", "en 0", enable_at, "{vdd}"))
     if enable_at is None:
         # The reference runs the analog core with the decoder's outputs driven at mid codes, as the
         # decoder is static in it; the enable run keeps the decoder, which en passes through.
@@ -175,10 +211,12 @@ def main():
 
     # run the enable and the reference of every level
     jobs = {}
-    print(f"running en rising and the operating-point reference at {', '.join(f'{level:g}' for level in LEVELS_DBFS)} dBFS", flush=True)
-    def run(name, level, enable_at, stop):
+    print(f"running en rising, with the bench current on before en and switched with it, and the operating-point "
+          f"reference at {', '.join(f'{level:g}' for level in LEVELS_DBFS)} dBFS", flush=True)
+    def run(name, level, enable_at, stop, switched_bias=False):
         try:
-            return simulate(folder, name, deck(name, header, netlist, top, level, enable_at, stop, options))
+            return simulate(folder, name, deck(name, header, netlist, top, level, enable_at, stop, options,
+                                               switched_bias=switched_bias))
         except EnableError as error:
             # trap can stall where gear does not, so such a run is repeated at the tight setting
             log = (folder / f"{name}.log").read_text(errors="replace").lower()
@@ -186,34 +224,36 @@ def main():
                 raise
             print(f"{name}: timestep too small at {options}, running again at {TIGHT_OPTIONS}", flush=True)
             return simulate(folder, f"{name}_tight", deck(f"{name}_tight", header, netlist, top, level, enable_at, stop,
-                                                          TIGHT_OPTIONS, max_step=TIGHT_STEP))
+                                                          TIGHT_OPTIONS, max_step=TIGHT_STEP, switched_bias=switched_bias))
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for level in LEVELS_DBFS:
-            jobs["enable", level] = pool.submit(run, f"enable_{label(level)}", level, ENABLE_AT_S, ENABLE_AT_S + AFTER_ENABLE_S)
             jobs["reference", level] = pool.submit(run, f"reference_{label(level)}", level, None, REFERENCE_S)
+            for case, switched_bias in CASES:
+                jobs[case, level] = pool.submit(run, f"enable_{case}{label(level)}", level, ENABLE_AT_S,
+                                                ENABLE_AT_S + AFTER_ENABLE_S, switched_bias)
         done = {key: job.result() for key, job in jobs.items()}
 
     # take finals from the references and times from the enable runs
     references = {level: window_mean(*done["reference", level][0], REFERENCE_S - FINAL_WINDOW_S, REFERENCE_S) for level in LEVELS_DBFS}
-    runs = {level: done["enable", level][0] for level in LEVELS_DBFS}
-    results, volts_per_db = enable_times(runs, references)
+    cases = {case: {level: done[case, level][0] for level in LEVELS_DBFS} for case, _ in CASES}
+    _, volts_per_db = enable_times(cases[""], references)
     print(f"law_mv_db = {volts_per_db * 1e3:.4f}")
-    figures = []
     for level in LEVELS_DBFS:
-        times, values = runs[level]
-        tail = window_mean(times, values, times[-1] - FINAL_WINDOW_S, times[-1])
         print(f"final_{label(level)}_v = {references[level]:.6f}")
-        print(f"tail_error_{label(level)}_db = {(tail - references[level]) / volts_per_db:.4f}")
-        if results[level] is None:
-            print(f"enable at {level:g} dBFS: not within {TOLERANCE_DB:g} dB by the end of the run, {AFTER_ENABLE_S * 1e6:g} us after en")
-            figures.append(AFTER_ENABLE_S)
-        else:
-            figures.append(results[level])
-        print(f"time_{label(level)}_us = {figures[-1] * 1e6:.4f}")
+    rows = case_figures(cases, references)
+    for case, level, seconds, settled in rows:
+        times, values = cases[case][level]
+        tail = window_mean(times, values, times[-1] - FINAL_WINDOW_S, times[-1])
+        print(f"tail_error_{case}{label(level)}_db = {(tail - references[level]) / volts_per_db:.4f}")
+        if not settled:
+            where = "bench current switched with en" if case else "bench current on before en"
+            print(f"enable at {level:g} dBFS, {where}: not within {TOLERANCE_DB:g} dB by the end of the run, "
+                  f"{AFTER_ENABLE_S * 1e6:g} us after en")
+        print(f"time_{case}{label(level)}_us = {seconds * 1e6:.4f}")
     print(f"cpu_s = {sum(cpu for _, cpu in done.values()):.0f}")
-    for figure in figures:
-        print(f"time_us = {figure * 1e6:.4f}")
+    for _, _, seconds, _ in rows:
+        print(f"time_us = {seconds * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from benches.enable import ENABLE_AT_S, EnableError, enable_times, read_waveform, time_within, window_mean
+from benches.enable import (AFTER_ENABLE_S, EDGE_S, ENABLE_AT_S, EnableError, case_figures, deck, enable_times, read_waveform,
+                            time_within, window_mean)
 
 
 def exponential(final, start_value, tau, start=ENABLE_AT_S, stop=40e-6, step=10e-9):
@@ -128,3 +129,69 @@ def test_window_outside_the_waveform_is_refused():
     times, values = exponential(0.4, 0.0, 1e-6, stop=10e-6)
     with pytest.raises(EnableError):
         window_mean(times, values, 8e-6, 12e-6)
+
+
+# both bench-current cases
+def test_cases_keep_their_own_runs_and_order():
+    print("the switched case settles slower at -60 dBFS, and each case keeps its times")
+    references = {-60.0: 0.2, -30.0: 0.5}
+    steady = {-60.0: exponential(0.2, 0.0, 1e-6), -30.0: exponential(0.5, 0.0, 2e-6)}
+    switched = {-60.0: exponential(0.2, 0.0, 3e-6), -30.0: exponential(0.5, 0.0, 2e-6)}
+    rows = case_figures({"": steady, "ibias_": switched}, references)
+    assert [(case, level) for case, level, _, _ in rows] == [("", -60.0), ("", -30.0), ("ibias_", -60.0), ("ibias_", -30.0)]
+    assert rows[0][2] == pytest.approx(1e-6 * math.log(0.2 / 0.01), rel=1e-3)
+    assert rows[2][2] == pytest.approx(3e-6 * math.log(0.2 / 0.01), rel=1e-3)
+    assert all(settled for _, _, _, settled in rows)
+
+    swapped = case_figures({"": switched, "ibias_": steady}, references)
+    assert swapped[0][2] == pytest.approx(rows[2][2])
+    assert swapped[2][2] == pytest.approx(rows[0][2])
+
+
+def test_unsettled_case_counts_its_whole_watch():
+    print("a run still far off at its end counts as the whole watch after en, and is flagged")
+    references = {-60.0: 0.2, -30.0: 0.5}
+    settled = {-60.0: exponential(0.2, 0.0, 1e-6), -30.0: exponential(0.5, 0.0, 1e-6)}
+    railed = {-60.0: exponential(0.2, 0.6, 1e-3), -30.0: exponential(0.5, 0.0, 1e-6)}
+    rows = case_figures({"": settled, "ibias_": railed}, references)
+    assert rows[2] == ("ibias_", -60.0, AFTER_ENABLE_S, False)
+    assert rows[3][3] and rows[3][2] < 10e-6
+
+
+def test_case_without_a_level_is_refused():
+    print("a case that lacks a level is refused")
+    references = {-60.0: 0.2, -30.0: 0.5}
+    full = {-60.0: exponential(0.2, 0.0, 1e-6), -30.0: exponential(0.5, 0.0, 1e-6)}
+    with pytest.raises(EnableError):
+        case_figures({"": full, "ibias_": {-60.0: full[-60.0]}}, references)
+    with pytest.raises(EnableError):
+        case_figures({}, references)
+
+
+def source_line(text, name):
+    lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{name} appears {len(lines)} times"
+    return lines[0]
+
+
+def test_switched_bench_current_rises_with_en():
+    print("the bench current and en share one 10 ns edge at the enable time")
+    text = deck("enable", "header.spice", "cells.spice", "top.spice", -60.0, ENABLE_AT_S, 27e-6, "reltol=1e-4",
+                switched_bias=True)
+    edge = f"pwl(0 0 {ENABLE_AT_S:.9e} 0 {ENABLE_AT_S + EDGE_S:.9e}"
+    bench = source_line(text, "ibench")
+    assert bench.startswith("ibench vdd ibias dc 0 ") and edge in bench and bench.endswith(" 1e-05)")
+    assert edge in source_line(text, "venable")
+    assert EDGE_S == pytest.approx(10e-9)
+
+
+def test_steady_bench_current_flows_from_the_start():
+    print("without the switch the bench current is a steady 10 uA")
+    text = deck("enable", "header.spice", "cells.spice", "top.spice", -60.0, ENABLE_AT_S, 27e-6, "reltol=1e-4")
+    assert source_line(text, "ibench") == "ibench vdd ibias dc 1e-05"
+
+
+def test_switched_bench_current_needs_an_edge():
+    print("the reference run can't switch the bench current")
+    with pytest.raises(EnableError):
+        deck("reference", "header.spice", "cells.spice", "top.spice", -60.0, None, 25e-6, "reltol=1e-4", switched_bias=True)
