@@ -72,22 +72,29 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 * With the bench current switched on together with en, vbal and the held vint both start from 0 V,
 * and the 1 uA replica alone needs about 20 us to lift their 30 pF. A copy at 31 times the current,
 * with the same density and drop, drives them until the hold ends and then leaves, so that vbal
-* keeps its noise filter in operation. The copy has its own mirror, switched at the gate so that
-* no switch drop shifts its ratio, since 31 units on kp would slow the replica's own start.
-xgp gb fed ibias vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, no dc current
+* keeps its noise filter in operation. The copy has its own mirror, since 31 units on kp would slow
+* the replica's own start.
+* The mirror's gate is let go with the hold and grounded only at the later threshold, so that
+* grounding it takes no charge from the bench-current node, which biases every block. The join is
+* a T gate whose middle rests on the injection tail, because a single gate with the idle copy at
+* 0 V leaked 11 nA out of vbal at fast_hot.
+xgp gb join ibias vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, no dc current
 xgo gb starve vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, no dc current
 xmkb kpb gb vss vss sg13_lv_nmos w=24.8u l=4u ng=31 as=8.4p ad=8.4p ps=70.7u pd=70.7u $ 31 units of xmk
 xmkpb kpb kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkp
 xmqb vboost kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkq
 xmirb vboost vboost trb vss sg13_lv_nmos w=124u l=2u ng=31 as=42.2p ad=42.2p ps=269u pd=269u $ 31 fingers of xmir
 xrirb trb vss vss rppd w=1u l=43u $ 11.3 kOhm, a 31st of xrir, which puts the copy within 0.3 mV of the replica
-xbtn vboost join vint vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ joins the copy to vint, the larger load, while the hold lasts; 3 kOhm at slow_cold
-xbtp vboost joinb vint vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ both halves, as for the hold gate
+xbtn vboost join vjoin vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ wide for 3 kOhm at slow_cold
+xbtp vboost joinb vjoin vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ both halves, as for the hold gate
+xbbn vjoin join vbal vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ matches xbtn
+xbbp vjoin joinb vbal vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ matches xbtp
+xbk vjoin joinb tc vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ the tail takes the leakage in common mode
 
 * time the hold from the bench current
 * The timer charges from the igm sink, which ref_bias runs from the bench current and only while en
 * is high, so the hold ends a fixed time after both en and the bench current are present. The
-* copy's gate opens at the low threshold, with the hold, and its feed stops at the high one about
+* copy's join opens at the low threshold, with the hold, and its feed stops at the high one about
 * 3 us later, because a feed that stops first drags vbal down through the copy's diode.
 xmtc tm igm vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.25 uA, a quarter of an igm unit
 xmtr tm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ empties the timer while en is low
@@ -107,13 +114,11 @@ xjn2 join_stack hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u p
 xjip join joinb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xjin join joinb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum logic
 
-* feed the copy while en and early are high
+* stop the copy once en or early is low
 xsp1 starve en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xsp2 starve early vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xsn1 starve en starve_stack vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xsn2 starve_stack early vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
-xfip fed starve vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
-xfin fed starve vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum logic
 
 * hold vint at vbal
 * Both halves of the gate are needed, because vbal sits near mid-supply, where either device alone
