@@ -78,7 +78,7 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 * grounding it takes no charge from the bench-current node, which biases every block. The join is
 * a T gate whose middle rests on the injection tail, because a single gate with the idle copy at
 * 0 V leaked 11 nA out of vbal at fast_hot.
-xgp gb join ibias vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, no dc current
+xgp gb join ibias vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ narrowest, so that its channel charge barely kicks ibias as it opens
 xgo gb starve vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, no dc current
 xmkb kpb gb vss vss sg13_lv_nmos w=24.8u l=4u ng=31 as=8.4p ad=8.4p ps=70.7u pd=70.7u $ 31 units of xmk
 xmkpb kpb kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkp
