@@ -74,12 +74,13 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 * with the same density and drop, drives them until the hold ends and then leaves, so that vbal
 * keeps its noise filter in operation. The copy has its own mirror, since 31 units on kp would slow
 * the replica's own start.
-* The mirror's gate is let go with the hold and grounded only at the later threshold, so that
-* grounding it takes no charge from the bench-current node, which biases every block. The join is
-* a T gate whose middle rests on the injection tail, because a single gate with the idle copy at
-* 0 V leaked 11 nA out of vbal at fast_hot.
-xgp gb join ibias vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ narrowest, so that its channel charge barely kicks ibias as it opens
-xgo gb starve vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum, no dc current
+* The mirror's gate is cut from ibias at the later threshold and then drained over about 0.3 us,
+* because the copy's 31 uA stopping within nanoseconds kicked the bench-current node, which biases
+* every block, and stalled the trapezoidal runs. The join is a T gate whose middle rests on the
+* injection tail, because a single gate with the idle copy at 0 V leaked 11 nA out of vbal at
+* fast_hot.
+xgp gb fed ibias vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ narrowest, so that its channel charge barely kicks ibias
+xgo gb starve vss vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ weak, drains the 0.7 pF gate in about 0.3 us
 xmkb kpb gb vss vss sg13_lv_nmos w=24.8u l=4u ng=31 as=8.4p ad=8.4p ps=70.7u pd=70.7u $ 31 units of xmk
 xmkpb kpb kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkp
 xmqb vboost kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkq
@@ -114,11 +115,13 @@ xjn2 join_stack hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u p
 xjip join joinb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xjin join joinb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum logic
 
-* stop the copy once en or early is low
+* feed the copy while en and early are high
 xsp1 starve en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xsp2 starve early vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xsn1 starve en starve_stack vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
 xsn2 starve_stack early vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
+xfip fed starve vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ minimum logic
+xfin fed starve vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum logic
 
 * hold vint at vbal
 * Both halves of the gate are needed, because vbal sits near mid-supply, where either device alone
