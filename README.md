@@ -107,7 +107,7 @@ the trim codes, the seed spread, settling and the layout.
 
 The machine needs the tools of the `chip` image: ngspice 45, Yosys with read_slang, Icarus Verilog,
 Magic, KLayout with its Python module ($PYTHON_EXE), OpenROAD with the stock flow under
-`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest and matplotlib, and
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, and
 `signoff`, the project's sign-off command. `signoff` is a tool that this project
 needs and does not contain. Its verdict is its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
@@ -122,11 +122,16 @@ It builds the decoder, draws and extracts the cascade, then runs its levels side
 each run as it ends. On commit e0088e1, with the build already made, it took 2 minutes 18 seconds on
 8 cores (cascade extracted, other blocks schematic) and read a span of 374.3 mV.
 
-Run the tests, as CI does (`.ci/run` installs what is missing, then calls this):
+Run the tests as CI does. `.ci/run` installs the Debian packages that are missing (python3-venv
+among them), empties `build/`, creates a virtual environment in `build/venv` with pytest and
+matplotlib, and then calls this:
 
 ```
-make test
+make test PYTHON=$PWD/build/venv/bin/python
 ```
+
+The unit tests and the plots run on that Python. The benches that `signoff` starts run on the
+first python3 of PATH and need only its standard library.
 
 `make test` builds the trim decoder from its SystemVerilog with Yosys, draws and extracts the
 cascade in Magic, runs the unit tests of the measurement, trim and plot code, then `signoff run` on each
@@ -157,7 +162,7 @@ the decoder) and the analog core (`lowdex_core`, with the coupling capacitors), 
 | `sum_mirror` | PMOS diode on isum, mirrors that sink the rectifier current from vg |
 | `opamp` | two-stage Miller op-amp with a PMOS input pair and a nulling resistor |
 | `icpt_string` | rppd string with 32 taps from 0.3 to 0.4 V and NMOS tap switches |
-| `offset_gm` | Gm-C offset integrator from S6 into S1, held at balance while en is low |
+| `offset_gm` | Gm-C offset integrator from S6 into S1, held at balance while en is low and until a timer run from the bench current has ended |
 | `trim_decoder` | `rtl/trim_decoder.sv`, synthesised to sg13g2 cells; en gates every output |
 
 The top's ports are vdd, vss, inp, inn, ibias (10 µA in), en, slope[3:0], icpt[4:0] and rssi.
@@ -193,7 +198,7 @@ the CPU of the schematic, against about 1.1 times merged (doc/notes/cpu_budget.r
 | sweep | trim at 27 °C and 1.2 V, then 21 levels at the corner with the codes held, each level its own 25 µs run |
 | settle | 20 dB steps up and down as two runs, the new level held 30 µs |
 | trims | intercept codes stepped at the pins at -30 dBFS, slope DAC through the decoder, and slope at every code on the core |
-| enable | en rising at -60 and -30 dBFS, against 25 µs runs of the same levels from the operating point |
+| enable | en rising at -60 and -30 dBFS, with the bench current on before en and switched on by the same edge, against 25 µs runs of the same levels from the operating point |
 | range | operating points under 50 mismatch samples at every corner, the offset loop's correction against its range |
 | noise | .noise at the S6 outputs over the midband gain |
 | supply | supply current at the operating point with no input, and from a 25 µs transient at 0 dBFS |
