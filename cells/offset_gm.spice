@@ -84,7 +84,9 @@ xgo gb starve vss vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=0.9u pd=0.9
 xmkb kpb gb vss vss sg13_lv_nmos w=24.8u l=4u ng=31 as=8.4p ad=8.4p ps=70.7u pd=70.7u $ 31 units of xmk
 xmkpb kpb kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkp
 xmqb vboost kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkq
+xkpu kpb fed vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds the idle mirror off, since a floating kpb kept 7 of 50 operating points at slow_cold from converging
 xmirb vboost vboost trb vss sg13_lv_nmos w=124u l=2u ng=31 as=42.2p ad=42.2p ps=269u pd=269u $ 31 fingers of xmir
+xvbd vboost starve vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ holds the idle copy at 0 V, for the same reason
 xrirb trb vss vss rppd w=1u l=43u $ 11.3 kOhm, a 31st of xrir, which puts the copy within 0.3 mV of the replica
 xbtn vboost join vjoin vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ wide for 3 kOhm at slow_cold
 xbtp vboost joinb vjoin vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ both halves, as for the hold gate
@@ -100,6 +102,7 @@ xbk vjoin joinb tc vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmtc tm igm vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.25 uA, a quarter of an igm unit
 xmtr tm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ empties the timer while en is low
 xct tm vss cap_cmim w=44.6u l=44.6u $ 3 pF, 4 us to the hold threshold
+xtk tm hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ latches the timer high once the hold ends, so that no operating point rests on the 0.25 uA charge
 xhp hold tm vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak against xhn, for a threshold near 0.33 V
 xhn hold tm vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ strong against xhp
 xrp release hold vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ long, for edges of a few ns on the 8 um gates
