@@ -97,12 +97,14 @@ xbk vjoin joinb tc vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * time the hold from the bench current
 * The timer charges from the igm sink, which ref_bias runs from the bench current and only while en
 * is high, so the hold ends a fixed time after both en and the bench current are present. The
-* copy's join opens at the low threshold, with the hold, and its feed stops at the high one about
-* 3 us later, because a feed that stops first drags vbal down through the copy's diode.
+* copy's join opens at the low threshold, with the hold, and its feed stops only at the high one,
+* which the latched timer passes just after, because a feed that stops first drags vbal down
+* through the copy's diode.
 xmtc tm igm vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.25 uA, a quarter of an igm unit
-xmtr tm enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ empties the timer while en is low
+xmtr tm enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ empties the timer while en is low
 xct tm vss cap_cmim w=44.6u l=44.6u $ 3 pF, 4 us to the hold threshold
-xtk tm hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ latches the timer high once the hold ends, so that no operating point rests on the 0.25 uA charge
+xtk tm hold tk vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ latches the timer high once the hold ends, so that no operating point rests on the 0.25 uA charge
+xte tk enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cuts the latch while en is low, since a latch that could hold tm against xmtr left the hold open
 xhp hold tm vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak against xhn, for a threshold near 0.33 V
 xhn hold tm vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ strong against xhp
 xrp release hold vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ long, for edges of a few ns on the 8 um gates

@@ -18,7 +18,7 @@ Levels are in dBFS, where 0 dBFS is a differential sine of 200 mVpk at the open 
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 | inp, inn | input | differential IF input, coupled on chip, any common mode from 0.2 to 1.0 V |
-| ibias | input | bias current, 10 µA into the pin |
+| ibias | input | bias current, 10 µA into the pin, which you may switch on together with en |
 | en | input | high to enable. Low turns both bias generators off, and rssi falls to vss |
 | slope[3:0] | input | slope trim code, static, 0.80 to 1.20 of nominal in 16 steps |
 | icpt[4:0] | input | intercept trim code, static, 32 taps of the reference over 0.3 to 0.4 V |
@@ -115,9 +115,15 @@ mode and DC offset never reach the first stage. Each pin presents 30 pF in serie
 2 MHz is about 0.2 dB, which the trim takes out.
 
 An offset-cancellation loop (Gm-C, high-pass corner 74 to 80 kHz) closes around the cascade. While
-en is low its integrator is held at its balance level, so every enable starts from zero
-correction. After en rises, rssi comes within 1 dB of its final value in at most 12.4 µs
-(enable time in the table). The output filter (200 kΩ with 16 pF) sets most of that time.
+en is low, and until a timer run from the bias current ends 2.5 to 4 µs after en, its integrator
+is held at its balance level, so every enable starts from zero correction. After en rises, rssi
+comes within 1 dB of its final value in at most 12.4 µs (enable time in the table). The output
+filter (200 kΩ with 16 pF) sets most of that time.
+
+To save what the disabled macro draws, you can switch the 10 µA bias current on with the same edge
+as en. The balance level then starts from 0 V, and a copy of its replica at 31 times the current
+lifts it while the hold lasts, so rssi settles about as fast as with the bias current left on
+(enable time with the bias current switched, in the table).
 
 ## Trimming
 
