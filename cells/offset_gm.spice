@@ -142,4 +142,9 @@ cwbal vbal vss 5f
 cwnb nb vss 8f
 cwd d1 vss 3f
 cwd2 d2 vss 3f
+cwboost vboost vss 10f
+cwjoin vjoin vss 5f
+cwkpb kpb vss 5f
+cwgb gb vss 3f
+cwtm tm vss 3f
 .ends offset_gm
