@@ -57,7 +57,7 @@ plots:
 	@$(PYTHON) scripts/plot_datasheet.py $(PLOT_RUN) --layout-image build/plots/layout_raw.png
 
 # long transistor records, kept in doc/records (hours of CPU); trim and drift are typical only
-RECORD_BENCHES ?= options trim drift
+RECORD_BENCHES ?= options trim drift model_drift
 RECORD_CORNERS ?= typical slow_cold fast_hot
 .PHONY: records
 records: all

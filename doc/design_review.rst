@@ -221,3 +221,86 @@ changed plan. Each was taken into the plan and the design.
        directly at 0.6 V common mode through 1 kOhm a leg.
      - every bench; channel at both ends of the common-mode range at slow_cold and fast_hot
        (row channel_common_mode)
+   * - R26
+     - With the codes from 27 C and 1.2 V held, the intercept moved -6.8 to +6.3 dB over the
+       supply and temperature range, because the bias currents followed the supply (about
+       24 dB/V) and Iptat had been sized to cancel that against the drift at the two sign-off
+       corners only.
+     - Breaks intercept inside the specified range
+     - The supply sensitivity is taken out at its causes: self-cascoded constant-gm core with a
+       cascode on its K side, the stage unit and the rectifier unit held at replicas of their tail
+       voltages by two loops, the dac's drains held by a cascode (doc/notes/intercept_supply.rst).
+       The temperature correction is then sized against the drift by minimax over the twelve
+       extremes.
+     - drift bench (rows intercept_held, intercept_supply_shift and intercept_drift) at every
+       corner in CI; the held crossings record (doc/crossings.rst)
+   * - R27
+     - The sweep ran at the three corners only, and the crossings ran neither the law nor the
+       intercept, so no bench saw R26.
+     - A specification row misses silently
+     - The drift bench holds the codes at the range's extremes, and the crossings record holds
+       them at the four supply and temperature extremes of each process.
+     - drift bench in CI; make crossings-held
+   * - R28
+     - A receiver that switches the bench current on with en read +37 dB at -60 dBFS for more than
+       80 us, because vbal came from ibias alone and vint started at 0 V.
+     - Breaks per-packet use
+     - offset_gm holds vint at balance until a timer charged from the bench current has run
+       (doc/notes/enable_ibias.rst).
+     - enable bench, with ibias rising together with en, at every corner (row enable_time)
+   * - R29
+     - Rectifier gate margin at fs and sf at 1.08 V and -20 C was estimated at 0.05 to 0.08 V.
+     - None found; R6 at fs has about 17 mV over 0.1 V
+     - None
+     - make crossings-margin (doc/crossings.rst)
+   * - R30
+     - In sum_mirror xp3 refers xp2's drain to node a, so xp2's source-drain voltage follows the
+       supply, and the device comment said the opposite.
+     - Supply-dependent mirror ratio
+     - Comment corrected. The replica current is taken out ahead of the mirror, so its ratio
+       scales the signal current alone, a slope term that the trim absorbs; the held rows show the
+       intercept. The channel bench prints xp1's and xp2's source-drain voltages and isum's lowest
+       level at 0 dBFS.
+     - channel bench at every corner (sum_diode_vsd_v, sum_copy_vsd_v, isum_low_v); drift bench
+   * - R31
+     - 18 MOS devices lay outside the W and L range over which the kit's models were fitted.
+     - Silicon may not match simulation
+     - Fingers of at most 10 um, longer devices as series stacks of at most 10 um.
+     - tests/test_device_range.py in CI
+   * - R32
+     - A held-intercept bench with its own trim adds about 37 CPU minutes to a CI run near its
+       budget.
+     - CI over its budget
+     - The budget is 240 CPU minutes. Benches share no results in signoff, so the drift bench
+       trims on its own; model_drift moved to the records to pay for part of it.
+     - CI's CPU total, printed by .ci/run; the table in doc/notes/cpu_budget.rst
+   * - R33
+     - One Iptat sized at tt leaves about 1.8 dB at ff and 85 C, because the drift is curved and
+       differs by process.
+     - Breaks intercept at ff if sized at tt
+     - Sized by minimax over the twelve extremes on the fitted line. Most of the correction is a
+       VGS/R current, whose size holds over process, since the core's PTAT current carries the
+       process dependence. The residual is stated in doc/notes/intercept_supply.rst.
+     - drift bench at every corner; make crossings-held
+   * - R34
+     - A two-point line and the fitted line differ by up to 0.6 dB at 85 C, so a row on the
+       two-point line can pass while the fitted intercept fails.
+     - The row passes while the specification's intercept fails
+     - The held rows and the sizing use a line fitted over five levels, and the drift takes each
+       half of the range against 27 C at the corner's supply.
+     - drift bench (intercept_held, intercept_drift)
+   * - R35
+     - A second PMOS diode in series with xp1 would put isum under the rectifier sources at
+       slow_cold.
+     - Breaks the channel at slow_cold if followed
+     - Not followed; see R30.
+     - channel bench prints isum's lowest level at 0 dBFS at every corner
+   * - R36
+     - Vref and Rf Ifix scale with the rppd corner while a cgm-derived Iptat does not, so a 1 uA
+       Iptat moves the untrimmed intercept about 2 dB at an rppd corner.
+     - Edge parts can't be trimmed
+     - The correction is a 0.18 uA PTAT sink and a 0.7 uA VGS/R source, both scaling as 1/R. The
+       0.44 uA they leave at 27 C comes from a bench-current sink, so about 1 dB of untrimmed
+       intercept still moves with the rppd corner.
+     - trim bench at slow_cold and fast_hot (rows intercept_trim_corners and trim_codes_inside),
+       with the untrimmed spread printed

@@ -53,3 +53,6 @@ What is left. The intercept now drifts more at a fixed supply, -3.3 dB at -20 C 
 85 C on tt at 1.2 V, which the stretch row intercept_drift will show, and ss at 85 C and 1.08 V
 reads +6.2 dB. Meeting both needs the supply sensitivity taken out first, and then Iptat sized from the drift at 1.2 V, which asks for
 about 1 uA.
+
+The supply sensitivity was later taken out at its causes and the correction sized again over the
+whole range, as described in doc/notes/intercept_supply.rst.
