@@ -32,13 +32,16 @@ flow: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; signoff runs benches and corners side by side, so each command bench
-# keeps two ngspice runs going, which holds the load near the core count
+# every configuration, whole; signoff runs benches and corners side by side, and each command bench
+# keeps two ngspice runs going
+# Four benches at a time with two runs each hold the load at the core count of an 8-core machine;
+# at signoff's default the load reached 15 to 20, and each run then took 6 to 24% more CPU.
 SIGNOFF_WORKERS ?= 2
+SIGNOFF_JOBS ?= 4
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  LOWDEX_WORKERS=$(SIGNOFF_WORKERS) $(SIGNOFF) run $$config || status=1; \
+	  LOWDEX_WORKERS=$(SIGNOFF_WORKERS) $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
