@@ -157,8 +157,8 @@ the decoder) and the analog core (`lowdex_core`, with the coupling capacitors), 
 | `cascade` | drawn: six stages, seven rectifiers, the replica rectifier group, head and input-bias resistors |
 | `lim_stage_in`, `lim_stage` | NMOS pairs with rppd loads to vtop and a cap_cmim for 20 MHz; stage 1 at 40 µA, stages 2 to 6 at 20 µA |
 | `rectifier_in`, `rectifier` | full-wave rectifier of two unbalanced pairs; R0 sized for full scale with its large drains on vdd |
-| `bias_cgm` | constant-gm bias with start-up; vbn for the tails and a PTAT current for the intercept |
-| `ref_bias` | mirror of the 10 µA bench current and the 4-bit binary slope DAC (0.80 to 1.20 of nominal) |
+| `bias_cgm` | self-cascoded constant-gm bias with start-up; vbn from a loop that holds a stage unit at the tails' own drain voltage, the stage output level (vstage), and the temperature correction at vg (a PTAT sink and a VGS/R source) |
+| `ref_bias` | mirror of the 10 µA bench current and the 4-bit binary slope DAC (0.80 to 1.20 of nominal); vbr from a loop that holds the rectifier unit at the rectifier tails' drain voltage, Ifix and the pedestal share of the correction |
 | `sum_mirror` | PMOS diode on isum, mirrors that sink the rectifier current from vg |
 | `opamp` | two-stage Miller op-amp with a PMOS input pair and a nulling resistor |
 | `icpt_string` | rppd string with 32 taps from 0.3 to 0.4 V and NMOS tap switches |
@@ -196,6 +196,7 @@ the CPU of the schematic, against about 1.1 times merged (doc/notes/cpu_budget.r
 | channel | whole macro with its decoder at mid codes: -50 and -10 dBFS and a full-swing run, each from the operating point; at the ends of the common-mode range the span alone, on the core |
 | ripple | 2 MHz content of rssi at -10 and 0 dBFS; the planted rectifier fault is aimed at it |
 | sweep | trim at 27 °C and 1.2 V, then 21 levels at the corner with the codes held, each level its own 25 µs run |
+| drift | its own trim at 27 °C and 1.2 V, then the codes held at the supply and temperature extremes of the corner, a line fitted over five levels at each; the held intercept, the drift of each half against 27 °C and the supply shift |
 | settle | 20 dB steps up and down as two runs, the new level held 30 µs |
 | trims | intercept codes stepped at the pins at -30 dBFS, slope DAC through the decoder, and slope at every code on the core |
 | enable | en rising at -60 and -30 dBFS, with the bench current on before en and switched on by the same edge, against 25 µs runs of the same levels from the operating point |
