@@ -74,13 +74,12 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.
 * with the same density and drop, drives them until the hold ends and then leaves, so that vbal
 * keeps its noise filter in operation. The copy has its own mirror, since 31 units on kp would slow
 * the replica's own start.
-* The mirror's gate is cut from ibias at the later threshold and then drained over about 0.3 us,
-* because the copy's 31 uA stopping within nanoseconds kicked the bench-current node, which biases
-* every block, and stalled the trapezoidal runs. The join is a T gate whose middle rests on the
-* injection tail, because a single gate with the idle copy at 0 V leaked 11 nA out of vbal at
-* fast_hot.
+* The mirror's gate is cut from ibias at the later threshold and then drained by a weak device,
+* because cutting the copy's 31 uA at its drain kicked the bench-current node, which biases every
+* block, by 10 mV. The join is a T gate whose middle rests on the injection tail, because a single
+* gate with the idle copy at 0 V leaked 11 nA out of vbal at fast_hot.
 xgp gb fed ibias vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ narrowest, so that its channel charge barely kicks ibias
-xgo gb starve vss vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ weak, drains the 0.7 pF gate in about 0.3 us
+xgo gb starve vss vss sg13_lv_nmos w=0.15u l=4u as=0.05p ad=0.05p ps=0.9u pd=0.9u $ weak, drains the 0.7 pF gate in 50 to 300 ns
 xmkb kpb gb vss vss sg13_lv_nmos w=24.8u l=4u ng=31 as=8.4p ad=8.4p ps=70.7u pd=70.7u $ 31 units of xmk
 xmkpb kpb kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkp
 xmqb vboost kpb vdd vdd sg13_lv_pmos w=62u l=4u ng=31 as=21.1p ad=21.1p ps=145u pd=145u $ 31 units of xmkq
@@ -113,8 +112,7 @@ xep early tm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xen early tm vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u $ weak against xep
 
 * join the copy while en and hold are high
-* The gates that drive the wide tie and join switches are long, because nanosecond edges there
-* stalled the trapezoidal runs at typical through the bias nodes.
+* The gates that drive the wide tie and join switches are long, for edges of a few nanoseconds.
 xjp1 joinb en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ long, as xrp
 xjp2 joinb hold vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ long, as xrp
 xjn1 joinb en join_stack vss sg13_lv_nmos w=0.5u l=1u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ long, as xrp
