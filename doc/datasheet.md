@@ -48,6 +48,8 @@ Every figure below names the run that made it in its Source column:
 | B | `make record BENCH=trim CORNER=typical` on records/lowdex.toml of commit eed650d, 20 mismatch seeds (doc/records/trim.typical.txt) | schematic, cascade included |
 | C | `signoff run signoff/cascade.toml` in the same CI run as A | cascade alone, extracted |
 | D | `make record BENCH=drift CORNER=typical` on records/lowdex.toml of commit 905eb9e (doc/records/drift.typical.txt) | cascade extracted, other blocks schematic, transistors |
+| E | `signoff sim signoff/lowdex.toml enable` at each corner on commit 27632b2 (doc/notes/enable_ibias.rst) | as A |
+| F | a 100 µs transient of the macro with its decoder and en low at typical, on the cells of E (doc/notes/enable_ibias.rst) | schematic, cascade included |
 
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss with worst-case passives, 1.08 V,
 -20 °C) and fast_hot (ff with best-case passives, 1.32 V, 85 °C). Figures after trim use the
@@ -69,9 +71,12 @@ specification's, or the project's own where marked.
 | The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV | A |
 | Settling within 1 dB after a 20 dB step, up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs | A |
 | Enable time, en to within 1 dB at -60 and -30 dBFS (project) | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs | A |
+| The same on the redesigned hold, bias current on before en (project) | at most 20 µs | 8.39, 10.45 µs | 12.40, 8.96 µs | 2.60, 11.41 µs | E |
+| The same with the bias current switched on by the en edge (project) | at most 20 µs | 8.64, 10.44 µs | 13.64, 8.94 µs | 2.62, 11.21 µs | E |
 | 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.26, 0.18 mV | 0.010, 0.056 mV | 0.063, 0.041 mV | A |
 | Input-referred noise, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | | A |
 | Supply current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | | A |
+| Supply current with en low, 10 µA into ibias and ibias open | | 2.30 µA plus the 10 µA into ibias, 0.275 µA | | | F |
 | Op-amp phase margin into the pin load | at least 60° | 84.4° | 89.1° | 80.1° | A |
 | Offset loop phase margin (high-pass corner) | at least 60° | 76.0° (77 kHz) | 76.2° (80 kHz) | 75.4° (74 kHz) | A |
 | Bias 5 µs after the supply ramp and after en, over its settled value | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | A |
