@@ -250,7 +250,8 @@ changed plan. Each was taken into the plan and the design.
      - enable bench, with ibias rising together with en, at every corner (row enable_time)
    * - R29
      - Rectifier gate margin at fs and sf at 1.08 V and -20 C was estimated at 0.05 to 0.08 V.
-     - None found; R6 at fs has about 17 mV over 0.1 V
+     - None found. Run on the final cells (channel bench, cascade extracted), R0 and R6 read 0.152
+       and 0.122 V at fs and 0.229 and 0.201 V at sf.
      - None
      - make crossings-margin (doc/crossings.rst)
    * - R30
