@@ -33,65 +33,71 @@ terminals of the 2 kΩ source.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lowdex.toml` in the last CI run (clean clone
-of commit da7c035), which gave SIGNOFF PASS. The cascade is simulated as extracted from its layout (Magic, capacitance only,
+Every figure below comes from `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit
+80a3be7. In that run the locked row model_agreement reads 0.5003 dB against its 0.5 dB, so the
+run can't give SIGNOFF PASS, and this commit is not signed off. The cascade is simulated as extracted from its layout (Magic, capacitance only,
 parallel fingers merged by `layout/merge.py`), and the other blocks from their schematics with
 junction areas and estimated wire loads. Rows marked model come from the Verilog-A model
 (`models/lowdex.va`), whose parameters are taken from block runs of the same netlists at the
-corner or seed. Limits are the specification's. Rows after trim use codes found at 27 °C and 1.2 V at
-the corner's process and held at the corner.
+corner or seed. Limits are the specification's, or the project's where marked. Rows after trim use
+codes found at 27 °C and 1.2 V at the corner's process and held at the corner.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 374.3 mV | 384.0 mV | 360.6 mV |
-| channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV |
-| conformance over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB |
-| slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB |
-| intercept against -80 dBFS, codes held | within 1.5 dB | -0.55 dB | +0.64 dB | -0.87 dB |
-| monotonic: smallest 3 dB step | at least 1 mV | 26.5 mV | 25.4 mV | 24.2 mV |
-| Codes found by the trim (slope, tap) | | 11, 19 | 9, 19 | 12, 14 |
-| Untrimmed slope and intercept | | 9.36 mV/dB, +0.89 dB | 9.69 mV/dB, +1.03 dB | 8.95 mV/dB, -0.45 dB |
-| settling: 20 dB up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs |
+| channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 390.7 mV | 381.4 mV | 383.0 mV |
+| channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | unfinished | unfinished |
+| conformance over 60 dB after trim | at most 1.5 dB | 0.49 dB | 0.72 dB | 1.06 dB |
+| slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.11 mV/dB |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.19 dB | -1.36 dB | -0.83 dB |
+| intercept_held (project): fitted intercept with the codes held at the range's extremes | within 1.5 dB | -1.09 to +0.15 dB (five of nine conditions) | -1.16, -0.27, +0.71 dB | -1.33, -0.54, -1.33 dB |
+| intercept_supply_shift (project): fitted zero at 1.32 V less 1.08 V, at -20, 27 and 85 °C | within 0.5 dB | unfinished | | |
+| intercept_drift (stretch): worse half of -20 to 85 °C against 27 °C at the corner's supply | at most 0.01 dB/°C | unfinished | +0.019 dB/°C | +0.017 dB/°C |
+| monotonic: smallest 3 dB step | at least 1 mV | 26.5 mV | 24.3 mV | 24.0 mV |
+| Codes found by the trim (slope, tap) | | 9, 15 | 8, 12 | 11, 15 |
+| Untrimmed slope and intercept | | 9.77 mV/dB, -0.16 dB | 10.04 mV/dB, -1.33 dB | 9.33 mV/dB, -0.27 dB |
+| settling: 20 dB up and down | at most 20 µs | 10.2, 10.3 µs | 12.4, 12.1 µs | 8.6, 8.3 µs |
 | slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
-| enable_time (project): en to within 1 dB, -60 and -30 dBFS | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs |
-| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.088 | 0.081 | 0.101 |
-| offset_range_samples (project): every sample | within ±0.9 | -0.23 to +0.20 | -0.21 to +0.18 | -0.27 to +0.24 |
-| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.26, 0.18 mV | 0.010, 0.056 mV | 0.063, 0.041 mV |
-| intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.47 to -0.15 dB | | |
-| The same seeds untrimmed (model) | | -1.93 to +2.31 dB | | |
-| model_agreement: model against transistors, 21 levels at mid codes | at most 0.5 dB | 0.23 dB | | |
-| model_conformance (project): the model's own law over 60 dB | at most 1.5 dB | 0.69 dB | 0.65 dB | 0.65 dB |
-| conformance_70db_model (stretch): the model over 70 dB | at most 1.5 dB | 2.02 dB | 1.82 dB | 2.29 dB |
-| intercept_drift (stretch): codes held over -20 to 85 °C (model) | at most 0.01 dB/°C | 0.055 dB/°C | 0.042 dB/°C | 0.063 dB/°C |
-| logic_bench, logic_vectors: decoder testbench, RTL and netlist | 0 failures, at least 1024 vectors | 0, 1024 | | |
-| logic_slack, logic_route: routed decoder, slow and fast Liberty | at least 0 ns, 0 violations | 4.14 ns, 0 | | |
-| Reading at -60 dBFS after trim | 0.2 V planned | 0.210 V | 0.192 V | 0.209 V |
-| Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.14, 0.13 V | 0.43, 0.34 V |
-| noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | |
-| supply_current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | |
+| enable_time (project): en to within 1 dB, -60 and -30 dBFS, bias current on before en | at most 20 µs | 7.9, 11.2 µs | 10.4, 12.4 µs | 3.5, 10.5 µs |
+| enable_time (project): the same with the bias current switched on by the en edge | at most 20 µs | 8.1, 11.2 µs | 12.1, 12.4 µs | 3.6, 10.5 µs |
+| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | unfinished | unfinished | unfinished |
+| offset_range_samples (project): every sample | within ±0.9 | unfinished | unfinished | unfinished |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.08, 0.19 mV | 0.05, 0.07 mV | 0.10, 0.10 mV |
+| intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.56 to -0.07 dB | | |
+| intercept_trim_corners (project): the same at the corner's process and passives (model) | within ±1 dB | | unfinished dB | unfinished dB |
+| trim_codes_inside (project): seeds with a code at an end of its range (model) | 0 | 0 | unfinished | unfinished |
+| The same seeds untrimmed (model) | | -3.41 to +3.05 dB | unfinished dB | unfinished dB |
+| model_agreement: model against transistors, 21 levels at mid codes | at most 0.5 dB | 0.5003 (missed) dB | | |
+| model_conformance (project): the model's own law over 60 dB | at most 1.5 dB | 0.69 dB | 0.78 dB | 0.87 dB |
+| conformance_70db_model (stretch): the model over 70 dB | at most 1.5 dB | 1.94 dB | 1.09 dB | 2.99 dB |
+| logic_bench, logic_vectors: decoder testbench, RTL and netlist | 0 failures, at least 1024 vectors | unfinished | | |
+| logic_slack, logic_route: routed decoder, slow and fast Liberty | at least 0 ns, 0 violations | unfinished | | |
+| Reading at -60 dBFS after trim | 0.2 V planned | 0.21 V | 0.21 V | 0.22 V |
+| Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.26, 0.21 V | 0.17, 0.15 V | 0.40, 0.31 V |
+| Sum mirror at 0 dBFS: xp1 and xp2 source-drain voltage, lowest isum | | 0.36, 0.42, 0.84 V | 0.43, 0.19, 0.65 V | 0.27, 0.66, 1.05 V |
+| noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.0 µVrms | | |
+| supply_current, no input and 0 dBFS | at most 500 µA | 295.8, 301.6 µA | | |
 | opamp_phase_margin | at least 60° | 84.4° | 89.1° | 80.1° |
-| offset_loop_phase_margin (high-pass corner) | at least 60° | 76.0° (77 kHz) | 76.2° (80 kHz) | 75.4° (74 kHz) |
+| offset_loop_phase_margin (high-pass corner) | at least 60° | 75.8° (78 kHz) | 70.1° (110 kHz) | 77.8° (64 kHz) |
 | bias_startup, after the ramp and after en | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
 
-On the cascade's schematic, in the CI run before the switch to the extraction, the same rows read
-within a few tenths of these: conformance 0.55, 0.61 and 0.85 dB, slope 9.79, 9.87 and
-9.67 mV/dB, intercept -0.26, +0.55 and -0.94 dB, and span 376.1, 386.1 and 361.1 mV. The ripple
-row reads below about 0.3 mV, which is the simulator's resolution of that figure at the bench's
-setting (doc/notes/ripple_ramp.rst). The logic rows are described under Trim decoder below.
+The enable rows come from `signoff sim signoff/lowdex.toml enable` at each corner on the same cells
+(commit e131342, whose offset_gm differs from 80a3be7 in comments only), since the CI run had not
+reached that bench when this was written. Rows marked unfinished had not finished in that CI run.
 
-The stretch rows and the open items are listed in `signoff/pending`, which CI prints. The
-intercept holds at the three corners only because Iptat balances the supply sensitivity of the
-held intercept against its temperature drift, so the intercept drifts about ±3 dB over -20 to 85 °C
-at a fixed 1.2 V (doc/notes/intercept_fast_hot.rst). CI judges the stretch row intercept_drift
-through the model, fitted at each temperature, at 0.055, 0.042 and 0.063 dB/°C at the three
-corners against 0.01. The transistor record at typical (doc/records/drift.typical.txt,
-extracted) reads 0.066 dB/°C. CI judges intercept_trim through the model, each
-seed with its own offsets, gains and standing currents from operating points and a small-signal run
-of the whole core, which keep the seed's draws (doc/notes/model.rst). Seeds 10 and 11 are also
-trimmed on transistors in the same runs, and took the codes 10, 23 and 11, 19 against the model's
-10, 22 and 11, 19. The transistor record of all 20 seeds (doc/records/trim.typical.txt,
-schematic) found -0.62 to -0.16 dB after trim and -1.59 to +3.19 dB untrimmed.
+The bias holds the supply at its causes: the constant-gm core is self-cascoded, and loops hold the
+stage unit and the rectifier unit at replicas of their tails' drain voltages, so the held zero
+moves by a few tenths of a dB from 1.08 to 1.32 V. The temperature correction at vg is mostly a
+VGS/R current, whose size holds over process, with a small PTAT share. What is left of the held
+intercept is the drift's curvature and its process spread, widest at fast_hot (ff, 1.32 V, 85 C)
+and at slow_cold (ss, 1.08 V, -20 C) (doc/notes/intercept_supply.rst). The stretch row
+intercept_drift is now judged on transistors and is not met (signoff/pending).
+
+model_agreement is missed: the model reads 2.2 to 3.0 mV above the transistors from -60 to -15 dBFS
+and 4.9 mV (0.50 dB) at 0 dBFS, against 0.23 dB in the CI run of da7c035 on the first bias. The
+cause was not found in this session. A 70 us run at -30 dBFS settles within 0.3 mV of the 25 us
+reading, so the transistors are not still creeping, and the S6 rest offset (5.9 mV) is the same
+on the first bias.
 
 ![Trimmed law at the three corners](doc/law.png)
 
@@ -303,9 +309,10 @@ The logic bench takes about 2 s. The last flow run took 104 s of wall time and 1
 
 ## CI
 
-`.ci/run` passes with an empty HOME. Its last run in a clean clone of commit da7c035, alone on
-8 cores, took 1689 s (28 minutes) and 199.3 CPU minutes, which it prints as its last lines. That is
-under the 200-minute budget by less than a minute. The benches of signoff/lowdex.toml took 1514 s
-of that, its three planted faults 115 s, and
-signoff/cascade.toml under a minute with its own fault. Each command bench keeps two ngspice runs going under
-`signoff run`, which holds the load near the core count (doc/notes/cpu_budget.rst).
+`.ci/run` creates a virtual environment under build/ for pytest and matplotlib, so it runs with
+an empty HOME and only the system directories on PATH, where python3 is the distribution's own.
+The last clean-clone run that finished, of commit da7c035 on the first bias, took 1689 s and 199.3
+CPU minutes. A clean-clone run of 80a3be7 was started with an empty HOME and the system PATH, and
+had not finished when this was written: its lowdex configuration had run for more than 50 minutes,
+with `signoff run -j 4` and two ngspice runs a command bench (doc/notes/cpu_budget.rst gives the
+estimate of about 276 CPU minutes that the new benches bring, against the 240-minute budget).
