@@ -89,12 +89,13 @@ specification's, or the project's own where marked.
 | The same on transistors, typical | at most 0.01 dB/°C | +0.066 dB/°C | | | D |
 | Cascade gain from the coupled input to S6 | 54 to 66 dB (project) | 62.8 dB | 65.8 dB | 59.2 dB | C |
 
-The intercept holds at the three corners because the PTAT correction balances the supply
-sensitivity of the held intercept against its temperature drift. At a fixed 1.2 V the intercept
-therefore drifts about ±3 dB over -20 to 85 °C (source D reads -3.65 dB at -20 °C and +2.19 dB at
-85 °C on transistors, and the model of source M -2.85 and +1.60 dB, so the model reads about 20%
-less drift). If your application holds the supply but sweeps temperature, allow for that drift or
-trim again at the operating temperature.
+The figures of source A are from the first bias design, whose intercept held only at the three
+corners. The bias has since been redesigned to hold the supply, and its temperature correction
+sized over the whole range (doc/notes/intercept_supply.rst). With the codes held, the design runs
+of that note put the fitted intercept within -1.31 to +1.05 dB at the four supply and temperature
+extremes of tt, ss and ff, and the drift bench of the unfinished CI run of 80a3be7 read -1.33 to
++0.71 dB at the extremes that it had reached. The README carries that run's figures. This table
+will take them once a CI run of the redesigned bias has finished.
 
 ![Trimmed law and its error at three corners](law.png)
 
