@@ -49,7 +49,7 @@ codes found at 27 °C and 1.2 V at the corner's process and held at the corner.
 | conformance over 60 dB after trim | at most 1.5 dB | 0.49 dB | 0.72 dB | 1.06 dB |
 | slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.11 mV/dB |
 | intercept against -80 dBFS, codes held | within 1.5 dB | -0.19 dB | -1.36 dB | -0.83 dB |
-| intercept_held (project): fitted intercept with the codes held at the range's extremes | within 1.5 dB | -1.09 to +0.15 dB (five of nine conditions) | -1.16, -0.27, +0.71 dB | -1.33, -0.54, -1.33 dB |
+| intercept_held (project): fitted intercept with the codes held at the range's extremes | within 1.5 dB | -1.09 to +0.24 dB (seven of nine conditions) | -1.16, -0.27, +0.71 dB | -1.33, -0.54, -1.33 dB |
 | intercept_supply_shift (project): fitted zero at 1.32 V less 1.08 V, at -20, 27 and 85 °C | within 0.5 dB | unfinished | | |
 | intercept_drift (stretch): worse half of -20 to 85 °C against 27 °C at the corner's supply | at most 0.01 dB/°C | unfinished | +0.019 dB/°C | +0.017 dB/°C |
 | monotonic: smallest 3 dB step | at least 1 mV | 26.5 mV | 24.3 mV | 24.0 mV |
@@ -60,8 +60,8 @@ codes found at 27 °C and 1.2 V at the corner's process and held at the corner.
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
 | enable_time (project): en to within 1 dB, -60 and -30 dBFS, bias current on before en | at most 20 µs | 7.9, 11.2 µs | 10.4, 12.4 µs | 3.5, 10.5 µs |
 | enable_time (project): the same with the bias current switched on by the en edge | at most 20 µs | 8.1, 11.2 µs | 12.1, 12.4 µs | 3.6, 10.5 µs |
-| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | unfinished | unfinished | unfinished |
-| offset_range_samples (project): every sample | within ±0.9 | unfinished | unfinished | unfinished |
+| offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.113 | 0.114 | 0.121 |
+| offset_range_samples (project): every sample | within ±0.9 | -0.28 to +0.27 | -0.29 to +0.27 | -0.30 to +0.28 |
 | channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.08, 0.19 mV | 0.05, 0.07 mV | 0.10, 0.10 mV |
 | intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.56 to -0.07 dB | | |
 | intercept_trim_corners (project): the same at the corner's process and passives (model) | within ±1 dB | | unfinished dB | unfinished dB |
