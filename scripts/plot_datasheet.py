@@ -165,14 +165,19 @@ def plot_law(run, label_text, output):
     save(figure, output)
 
 
+def read_log(run, bench, corner, kinds):
+    """A bench's log at a corner and its figures; the log's netlist kind is added to kinds."""
+    path = bench_log(run, bench, corner)
+    print(f"plot: reading {path}", flush=True)
+    kinds.add(netlist_kind(path.parent))
+    return path, figures(path)
+
+
 # slope and output against their codes
 def plot_trims(run, label_text, output):
     corners, kinds = {}, set()
     for corner in CORNERS:
-        path = bench_log(run, "trims", corner)
-        print(f"plot: reading {path}", flush=True)
-        found = figures(path)
-        kinds.add(netlist_kind(path.parent))
+        path, found = read_log(run, "trims", corner, kinds)
         corners[corner] = (pick(found, [f"slope_code{code}_mv_db" for code in range(SLOPE_CODES)], path),
                            pick(found, [f"output_code{code}_v" for code in range(INTERCEPT_CODES)], path))
 
@@ -352,10 +357,7 @@ def held_series(run):
     """Held intercept error at each corner and supply as (temperatures, errors in dB), in temperature order."""
     series, kinds = {}, set()
     for corner in CORNERS:
-        path = bench_log(run, "drift", corner)
-        print(f"plot: reading {path}", flush=True)
-        found = figures(path)
-        kinds.add(netlist_kind(path.parent))
+        path, found = read_log(run, "drift", corner, kinds)
         for vdd in sorted({supply for supply, _ in HELD_CONDITIONS[corner]}):
             temps = sorted(temp for supply, temp in HELD_CONDITIONS[corner] if supply == vdd)
             errors = pick(found, [f"intercept_error_{condition_tag(vdd, temp)}_db" for temp in temps], path)

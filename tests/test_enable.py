@@ -132,9 +132,12 @@ def test_window_outside_the_waveform_is_refused():
 
 
 # both bench-current cases
+REFERENCES = {-60.0: 0.2, -30.0: 0.5}
+
+
 def test_cases_keep_their_own_runs_and_order():
     print("the switched case settles slower at -60 dBFS, and each case keeps its times")
-    references = {-60.0: 0.2, -30.0: 0.5}
+    references = REFERENCES
     steady = {-60.0: exponential(0.2, 0.0, 1e-6), -30.0: exponential(0.5, 0.0, 2e-6)}
     switched = {-60.0: exponential(0.2, 0.0, 3e-6), -30.0: exponential(0.5, 0.0, 2e-6)}
     rows = case_figures({"": steady, "ibias_": switched}, references)
@@ -150,7 +153,7 @@ def test_cases_keep_their_own_runs_and_order():
 
 def test_unsettled_case_counts_its_whole_watch():
     print("a run still far off at its end counts as the whole watch after en, and is flagged")
-    references = {-60.0: 0.2, -30.0: 0.5}
+    references = REFERENCES
     settled = {-60.0: exponential(0.2, 0.0, 1e-6), -30.0: exponential(0.5, 0.0, 1e-6)}
     railed = {-60.0: exponential(0.2, 0.6, 1e-3), -30.0: exponential(0.5, 0.0, 1e-6)}
     rows = case_figures({"": settled, "ibias_": railed}, references)
