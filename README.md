@@ -102,7 +102,7 @@ on the first bias.
 ![Trimmed law at the three corners](doc/law.png)
 
 The plot is written by `scripts/plot_datasheet.py` (`make plots`, which needs matplotlib) from the
-sweep bench's logs of the last CI run (cascade extracted, other blocks schematic).
+sweep bench's logs of the CI run of da7c035, on the first bias (cascade extracted, other blocks schematic).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the full tables: pins, operating
 conditions, every electrical figure with the run and netlist it comes from, the input interface
