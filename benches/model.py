@@ -15,7 +15,7 @@ from benches.law import Tester
 from measure.law import (SWEEP_LEVELS_DBFS, codes_at_end, conformance_db, drift_per_c, fit_line, intercept_error_db, min_step_mv,
                          summary)
 from measure.model import (FitError, dac_weights, fit_rectifier, fit_stage, input_offsets, intrinsic_gain, largest_difference_db,
-                           line, rectify, sharing, stage_from_ratio, sum_diode, sum_node)
+                           line, mirror_gain, rectify, sharing, stage_from_ratio, sum_diode, sum_node)
 from trim import CAL_LEVELS_DBFS, trim
 
 WIDE_LEVELS_DBFS = tuple(-70.0 + 3.5 * step for step in range(21))
@@ -25,6 +25,8 @@ STAGES = 6
 # The lift holds the output near 0.25 V at no input, inside the op-amp's range, and is taken off again in the fit.
 LIFT_A = 1e-6
 TEST_A = 0.5e-6
+# a second test current near full scale, where the sum mirror's gain has fallen by about 0.7%
+WIDE_TEST_A = 2.5e-6
 DAC_CODES = (0, 1, 2, 4)
 
 # block drives
@@ -161,8 +163,8 @@ def core_session(channel, nets, vdd, conditions=None):
     if len(preamble) - len(lines) != 4:
         raise SimulationError("the core deck's slope pins were not found")
 
-    # one step for each operating point: rest, lift and test currents, then the DAC codes
-    steps = [MID_SLOPE, MID_SLOPE, MID_SLOPE] + list(DAC_CODES)
+    # one step for each operating point: rest, lift and the two test currents, then the DAC codes
+    steps = [MID_SLOPE] * 4 + list(DAC_CODES)
 
     def at(indices):
         return "+".join(f"(abs(v(step)-{index})<0.5)" for index in indices) or "0"
@@ -172,7 +174,7 @@ def core_session(channel, nets, vdd, conditions=None):
     lines += [
         "vstep step 0 dc 0",
         f"bilift xdut.vg 0 i={LIFT_A:g}+{TEST_A:g}*{at([1])}",
-        f"bitest xdut.isum 0 i={TEST_A:g}*{at([2])}",
+        f"bitest xdut.isum 0 i={TEST_A:g}*{at([2])}+{WIDE_TEST_A:g}*{at([3])}",
         f"vsourcep sourcep 0 dc {channel.common_mode} ac 0.5",
         f"vsourcen sourcen 0 dc {channel.common_mode} ac -0.5",
         f"rsourcep sourcep inp {SOURCE_OHMS:g}",
@@ -223,14 +225,16 @@ def core_session(channel, nets, vdd, conditions=None):
     add("rest_mirror", "v(rssi)[2]")
     add("sum_diode_test", f"abs({probes['diode']}[2])")
     add("isum_test", "v(xdut.isum)[2]")
+    add("rest_mirror_wide", "v(rssi)[3]")
+    add("sum_diode_wide", f"abs({probes['diode']}[3])")
 
     # slope DAC at a few codes
-    for index, code in enumerate(DAC_CODES, 3):
+    for index, code in enumerate(DAC_CODES, 4):
         add(f"rest_code{code}", f"v(rssi)[{index}]")
         add(f"dac{code}", f"abs({probes['dac']}[{index}])")
 
-    # gains at the IF, about the rest point
-    lines += ["op", f"ac lin 1 {IF_HZ:g} {IF_HZ:g}"]
+    # gains at the IF, about the rest point, which the ac analysis finds for itself
+    lines += [f"ac lin 1 {IF_HZ:g} {IF_HZ:g}"]
     add("input_re", "real(v(xdut.cinp)-v(xdut.cinn))")
     add("input_im", "imag(v(xdut.cinp)-v(xdut.cinn))")
     for index in range(1, STAGES + 1):
@@ -432,12 +436,14 @@ def fit(rest, runs):
     # output path: transimpedance, sum node and mirror, taps
     rf = (rest["rest_rf"] - rest["rest"]) / TEST_A
     knee_sum, leak = sum_node(rest["sum_diode"], rest["sum_diode_test"], rest["isum"] - rest["isum_test"], TEST_A)
-    mirror = (rest["rest_mirror"] - rest["rest"]) / rf / (rest["sum_diode_test"] - rest["sum_diode"])
+    mirror, mirror_curve = mirror_gain(
+        [rest["sum_diode_test"] - rest["sum_diode"], rest["sum_diode_wide"] - rest["sum_diode"]],
+        [(rest["rest_mirror"] - rest["rest"]) / rf, (rest["rest_mirror_wide"] - rest["rest"]) / rf])
     # R0 rests at zero in the model, which moves its S1 offset to take up the input's own
     split = parameters["weight0"] * sharing(0.0, ratio_in, knee_in)
     split += sum(parameters[f"weight{index}"] * sharing(output, ratio, knee) for index, output in enumerate(outputs, 1))
     early = split / leak if leak > 0 else 1e3
-    parameters.update(rf=rf, mirror=mirror, sum_rest=rest["sum_diode"], sum_knee=knee_sum, sum_early=early)
+    parameters.update(rf=rf, mirror=mirror, mirror_curve=mirror_curve, sum_rest=rest["sum_diode"], sum_knee=knee_sum, sum_early=early)
     parameters["vref_bottom"] = rest["tap_bottom"]
     parameters["vref_step"] = (rest["tap_top"] - rest["tap_bottom"]) / 31
 
@@ -457,7 +463,8 @@ def fit(rest, runs):
     worst = 0.0
     for code in DAC_CODES:
         diode = sum_diode(unit(code) * rest["sum_diode"], rest["sum_diode"], knee_sum, unit(code) * leak)
-        predicted = vref_mid + rf * (mirror * diode - parameters["fixed"] + LIFT_A)
+        copy = mirror * diode + mirror_curve * (diode - rest["sum_diode"]) ** 2
+        predicted = vref_mid + rf * (copy - parameters["fixed"] + LIFT_A)
         worst = max(worst, abs(predicted - rest[f"rest_code{code}"]))
     notes.append(("rest_code_error_mv", worst * 1e3))
     return parameters, notes
@@ -516,9 +523,9 @@ def characterise(core_channel, block_channel, vdd, conditions=None):
 
 def print_parameters(parameters, notes):
     scale = {"weight": 1e6, "replica": 1e6, "fixed": 1e6, "sum_rest": 1e6, "rf": 1e-3, "pole": 1e-6, "offset": 1e3, "limit": 1e3,
-             "loop_range": 1e3, "loop_sense_offset": 1e3}
+             "loop_range": 1e3, "loop_sense_offset": 1e3, "mirror_curve": 1e-6}
     units = {"weight": "ua", "replica": "ua", "fixed": "ua", "sum_rest": "ua", "rf": "kohm", "pole": "mhz", "offset": "mv", "limit": "mv",
-             "loop_range": "mv", "loop_sense_offset": "mv"}
+             "loop_range": "mv", "loop_sense_offset": "mv", "mirror_curve": "per_ua"}
     for key, value in sorted(parameters.items()):
         stem = re.sub(r"\d+$", "", key)
         if stem == "gain":

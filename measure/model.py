@@ -233,6 +233,24 @@ def sum_diode(net, rest, knee, leak):
     raise FitError(f"the sum node does not settle for {net!r} A")
 
 
+def mirror_gain(steps, copies):
+    """Gain of the sum mirror and its fall with current, from the copy's rise at two steps of the diode current.
+
+    steps are the diode's rises over its rest current and copies the copy's rises, as
+    copy = gain * step + curve * step ** 2. Returns (gain, curve in 1/A).
+    """
+    if len(steps) != 2 or len(copies) != 2:
+        raise FitError(f"the mirror fit needs two steps with a copy each, got {len(steps)} and {len(copies)}")
+    _finite("a sum mirror reading", *steps, *copies)
+    (small, large), (first, second) = steps, copies
+    if not 0 < small < large or large < 1.5 * small:
+        raise FitError(f"the diode steps must rise and stand apart: {steps!r}")
+    if not 0 < first < second:
+        raise FitError(f"the copy does not rise with the diode: {copies!r}")
+    curve = (second / large - first / small) / (large - small)
+    return first / small - curve * small, curve
+
+
 def sum_node(rest_current, test_current, volts_drop, test):
     """Knee and leak of the sum node from its diode current before and after a test current, and the drop of its voltage.
 

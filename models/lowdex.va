@@ -63,11 +63,13 @@ module lowdex_model(vdd, vss, inp, inn, rssi);
     // replica pedestal at mid code
     parameter real replica = 2.0e-6 from [0:inf);
 
-    // sum diode in weak inversion: rest current, n Ut; early voltage of the rectifiers' small devices; mirror gain
+    // sum diode in weak inversion: rest current, n Ut; early voltage of the rectifiers' small devices; mirror gain at rest
     parameter real sum_rest = 0.4e-6 from (0:inf);
     parameter real sum_knee = 0.033 from (0:inf);
     parameter real sum_early = 1.5 from (0:inf);
     parameter real mirror = 1.0 from (0:inf);
+    // fall of the mirror's gain with current, as a copy term in the square of the diode's rise over rest (1/A)
+    parameter real mirror_curve = 0.0;
 
     // slope DAC: unit current over its mid-code value, base and each bit
     parameter real dac_base = 0.78;
@@ -175,7 +177,7 @@ module lowdex_model(vdd, vss, inp, inn, rssi);
         I(sum) <+ diode + shared * V(sum) / sum_early - (isum - unit * replica);
 
         // transimpedance with its pole, referred to the tap
-        I(out) <+ (V(out) - vref) / rf - (mirror * diode - fixed);
+        I(out) <+ (V(out) - vref) / rf - (mirror * diode + mirror_curve * (diode - sum_rest) * (diode - sum_rest) - fixed);
         I(out) <+ ddt(cf * V(out));
         V(rssi, vss) <+ V(out);
     end

@@ -9,7 +9,7 @@ import pytest
 from benches.chip import SimulationError
 from benches.model import CascadeNets
 from measure.model import (FitError, dac_weights, fit_rectifier, fit_stage, input_offsets, intrinsic_gain, largest_difference_db,
-                           line, rectify, rectify_mean, stage_from_ratio, sum_diode, sum_node, tanh_fundamental)
+                           line, mirror_gain, rectify, rectify_mean, stage_from_ratio, sum_diode, sum_node, tanh_fundamental)
 
 CASES = Path(__file__).parent / "cases"
 AMPLITUDES = (0.0, 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3)
@@ -160,6 +160,30 @@ def test_sum_node_rejects_swapped_readings():
         sum_node(0.87e-6, 0.41e-6, 0.025, 0.5e-6)
     with pytest.raises(FitError):
         sum_node(0.41e-6, 0.87e-6, -0.025, 0.5e-6)
+
+
+# a mirror whose gain falls 0.27% a microamp, read at 0.46 and 2.5 uA over rest
+def test_mirror_gain_known_curve():
+    gain, curve = 1.0118, -2.7e3
+    steps = [0.46e-6, 2.5e-6]
+    copies = [gain * step + curve * step ** 2 for step in steps]
+    found_gain, found_curve = mirror_gain(steps, copies)
+    assert found_gain == pytest.approx(gain, rel=1e-9)
+    assert found_curve == pytest.approx(curve, rel=1e-6)
+    # a straight mirror reads no curve, and a rising one a curve of the other sign
+    assert mirror_gain(steps, [gain * step for step in steps])[1] == pytest.approx(0.0, abs=1e-3)
+    assert mirror_gain(steps, [gain * step - curve * step ** 2 for step in steps])[1] == pytest.approx(-curve, rel=1e-6)
+
+
+def test_mirror_gain_rejects_bad_input():
+    with pytest.raises(FitError):
+        mirror_gain([2.5e-6, 0.46e-6], [2.5e-6, 0.46e-6])
+    with pytest.raises(FitError):
+        mirror_gain([0.46e-6, 0.5e-6], [0.46e-6, 0.5e-6])
+    with pytest.raises(FitError):
+        mirror_gain([0.46e-6, 2.5e-6], [0.46e-6, float("nan")])
+    with pytest.raises(FitError):
+        mirror_gain([0.46e-6], [0.46e-6])
 
 
 # the worst difference is found whichever sweep runs high

@@ -19,7 +19,9 @@ It reads like the circuit:
   diode's rise lowers the rectifiers' drains and so takes a little current from every pair that
   still splits its tail.
 - The mirror copies the diode current to the virtual ground, where the fixed current (Ifix net of
-  Iptat) is subtracted, and Rf with Cf turns the sum into the output above the selected tap.
+  Iptat) is subtracted, and Rf with Cf turns the sum into the output above the selected tap. The
+  mirror's gain falls as its current rises (``mirror_curve``, a term in the square of the diode's
+  rise over rest), since xp2's drain is held one VSG over node a and not under vdd.
 
 All currents of the rectifiers, the replica and the diode scale with the slope DAC's unit current,
 which is the DAC's base plus its four bits. The model uses only continuous-time constructs.
@@ -58,8 +60,8 @@ weight0 to weight6          block: the same fit's tail current for each kind, sc
                             rectifier's own two tail currents in place over the block's
 sum_rest, sum_knee,         core: sum diode current, and its change and the isum drop for
 sum_early                   0.5 uA sunk at isum
-mirror                      core: output change for that test current, over Rf and the diode's
-                            change
+mirror, mirror_curve        core: output change for that test current and for 2.5 uA sunk at
+                            isum, over Rf, against the diode's change at each
 rf                          core: output change for 0.5 uA sunk at vg
 replica, fixed              core: the model's standing current less the diode's rest current,
                             and the rest output less the tap
@@ -75,6 +77,20 @@ only. The rest output at codes 0, 1, 2 and 4 is printed against the model's pred
 
 Agreement
 ---------
+
+With the bias that holds the supply, model_agreement read 0.5003 dB at typical in the clean-clone
+CI run of 80a3be7, against 0.23 dB before. Probes of the transistor runs at -60, -30 and -10 dBFS
+(typical, extracted, mid codes, a one-off deck from that run's model folder) found the cause in
+the sum mirror: its incremental gain is 1.0103 near rest and 1.0037 at -10 dBFS, where the diode
+carries about 3.4 uA, while the model's mirror was a constant taken from a 0.5 uA test. The model
+read 4 mV high at -10 dBFS from that alone. The op-amp's finite gain (about 400) moves vg by
+-2.5 to -2.9 mV a volt of output, which the fitted Rf takes up to within 0.1 mV. The mirror's fall
+is now a parameter of its own, from a second test current of 2.5 uA. On the same transistor sweep,
+the refitted model differs by +2.1 mV at -60 dBFS to -2.1 mV at -9 dBFS, 0.24 dB at most (a one-off
+script that ran the fit and the model sweep against that run's transistor readings), and the model
+bench read 0.223 dB at -9 dBFS (signoff sim at typical, cascade extracted). The part that
+remains is in the rectifier sum: at -60 dBFS the model's diode rises 10.6 nA (1.9%) more than the
+transistors', and the same part was there on the first bias (1.9 mV at -60 dBFS).
 
 The figure of model_agreement is the largest difference between the model's sweep and the
 transistors' over the 21 levels from -60 to 0 dBFS, mid codes, in dB at the transistors' fitted
