@@ -273,7 +273,9 @@ changed plan. Each was taken into the plan and the design.
        budget.
      - CI over its budget
      - The budget is 240 CPU minutes. Benches share no results in signoff, so the drift bench
-       trims on its own; model_drift moved to the records to pay for part of it.
+       trims on its own; model_drift moved to the records to pay for part of it. Not met: the
+       clean-clone CI run of 961fe01 took 387.4 CPU minutes, listed in signoff/pending
+       (ci_cpu_budget).
      - CI's CPU total, printed by .ci/run; the table in doc/notes/cpu_budget.rst
    * - R33
      - One Iptat sized at tt leaves about 1.8 dB at ff and 85 C, because the drift is curved and

@@ -189,3 +189,87 @@ corner: 496 s of trim and 682 s at the corner's own supply and temperature, 19.6
 Benches share no results, and the locked rows read the sweep's figures and drift's figures from
 two benches, so that saving needs one bench to print both sets of figures under names the lock
 does not have today.
+
+Why every transistor run got slower with the new bias
+-----------------------------------------------------
+
+In the CI run of 80a3be7 every transistor bench took 30 to 57% more CPU than in the last run on the
+first bias (sweep 5605 s against 3952, channel 1627 against 1240, settle 1111 against 788). One
+level held 25 us at -30 dBFS (typical, extracted cascade, mid codes, ``acct``, a one-off deck from
+that run's model folder, the first bias's cells from cd58bcc beside the current ones) shows why:
+
+=======================  ==========  ==========  ===========  ===========  ==============
+Cells                    Accepted    Rejected    Transient    Load time    MOS devices
+                         steps       steps       iterations   (s)          in the core
+=======================  ==========  ==========  ===========  ===========  ==============
+first bias (cd58bcc)     2505        763         12790        31.0         227
+bias that holds supply   2500        730         12718        46.4         314
+=======================  ==========  ==========  ===========  ===========  ==============
+
+The steps and the Newton iterations are the same, and each iteration loads 50% longer, because the
+core holds 87 more MOS devices: bias_cgm 56 against 22 (the self-cascoded core, its cascodes, the
+two holding loops and the temperature correction), ref_bias 43 against 31 (the DAC cascode, the
+vbr loop and the DAC stacks) and offset_gm 72 against 31 (the stacks that keep every device inside
+the models' range, and the hold timer with its boost copy). No parallel devices with the same
+nets and size are left to merge in these schematics. Five levels from -60 to 0 dBFS took 28 to
+94 CPU s against 17 to 66 on the first bias.
+
+Cuts tried on one level (-30 dBFS, typical, the same deck), none of them kept:
+
+==============================================  ==========  =============  ========================
+Setting                                         CPU (s)     Reading (mV)   Outcome
+                                                            against trap
+==============================================  ==========  =============  ========================
+trap, reltol 3e-4 (the typical setting)         61.8        0              in use
+the same with abstol=1e-10 and vntol=1e-5       54.5        -0.04          not compared at the
+                                                                           other corners
+the same with abstol=1e-10 only                 56.2        -0.15          as above
+the same with trtol=10                          53.7        -0.38          too far off
+the same with trtol=20                                                     timestep too small
+gear at the same tolerances                     85.7        -0.93          slower
+==============================================  ==========  =============  ========================
+
+The model's core run (operating points and the 2 MHz small-signal run) took 39 CPU s against 17
+on the first bias. It ran an operating point before the small-signal run, which finds its own, so
+that one is gone (5.8 of 39 s at typical, the values identical to the last digit). Its DC sweep of
+eight operating points then takes 27 s, since each step gives up the direct Newton attempt only
+after ngspice's 50 iterations and goes on by gmin stepping. With ``itl2=20`` the core run took 13
+to 24 s against 24 to 30 at typical, slow_cold, fast_hot and two mismatch seeds, with every value
+within 1.3e-5 of its own (one-off decks), which would save about 10 CPU minutes over the trim and
+model benches; it is not in the CI run below and stays an open cut.
+
+The clean-clone CI run of 961fe01
+---------------------------------
+
+``.ci/run`` on a clean clone of 961fe01, with an empty HOME, only the system directories on PATH,
+``signoff run -j 4`` and two ngspice runs a command bench, gave SIGNOFF PASS on both configurations
+in 3892 s of wall time and 387.4 CPU minutes, against the budget of 240. CPU by command bench, as
+each printed it, summed over its corners and samples (CPU seconds):
+
+=========================  ==============  ===============
+Bench                      da7c035         961fe01
+                           (first bias)
+=========================  ==============  ===============
+sweep                      3952            5225
+drift (transistors)                        5273
+trims                      1450            2123
+trim (model, 20 seeds)     863             2739 (typical 1220, slow_cold 803, fast_hot 717)
+channel                    1240            1618
+model                      1013            1323
+settle                     788             933
+enable                     642             1674
+ripple                     368             385
+model_drift (was drift)    258             records only
+Command benches            10574           21293
+Whole CI run, minutes      199.3           387.4
+=========================  ==============  ===============
+
+The rest of the run (build, layout and extraction, the cascade configuration, the deck benches
+with the 150 mismatch samples of range, logic, flow and the planted faults) took about 32.5
+minutes. Of the growth of 188 CPU minutes, the new runs (the held extremes, the trim at two more
+corners, the enable case with the bench current switched, with four of its runs repeated at the
+tight setting after 'timestep too small') account for about 130, and the larger bias's cost on
+every transistor run for the rest. Cutting 148 CPU minutes would need either fewer runs than the
+rows ask for or cheaper devices, and neither is done: ci_cpu_budget stays in signoff/pending with
+the measured figure. The open cuts measured above (the core run's ``itl2``, looser abstol and
+vntol after a comparison at every corner) would save about 10 and 40 minutes.

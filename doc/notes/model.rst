@@ -102,23 +102,22 @@ extracted.
 Corner     error_db     Model        Model over    Transistor   Model        Transistor
            (max 0.5)    conformance  70 dB         conformance  slope        slope
 =========  ===========  ===========  ============  ===========  ===========  ===========
-typical    0.23 dB      0.69 dB      2.02 dB       0.55 dB      9.28 mV/dB   9.31 mV/dB
-slow_cold               0.65 dB      1.82 dB                    10.02 mV/dB
-fast_hot                0.65 dB      2.29 dB                    8.24 mV/dB
+typical    0.22 dB      0.61 dB      1.86 dB       0.51 dB      9.64 mV/dB   9.71 mV/dB
+slow_cold               0.76 dB      0.83 dB                    9.69 mV/dB
+fast_hot                0.86 dB      2.98 dB                    8.91 mV/dB
 =========  ===========  ===========  ============  ===========  ===========  ===========
 
-The figures come from the model bench in the clean-clone CI run of commit da7c035. All are at mid
-codes (slope 8, tap 16), so the slopes are untrimmed. At typical the model reads 0.15 to 0.23 dB
-high from -60 to -24 dBFS, within 0.03 dB from -12 to -6 dBFS, and 0.23 dB high at 0 dBFS, where
-the largest difference lies. The model meets model_agreement at typical and
-model_conformance at slow_cold and fast_hot. Over 70 dB its own conformance misses the stretch row
-at every corner, at -70 dBFS, where S6 no longer limits on the signal and the law droops. The
+The figures come from the model bench in the clean-clone CI run of commit 961fe01, on the bias
+that holds the supply. All are at mid codes (slope 8, tap 16), so the slopes are untrimmed. At
+typical the largest difference lies at -9 dBFS. The model meets model_agreement at typical and
+model_conformance at every corner. Over 70 dB its own conformance misses the stretch row at
+typical and fast_hot, at -70 dBFS, where S6 no longer limits on the signal and the law droops. The
 transistors were not swept over 70 dB.
 
 The model bench also shifts the S2 offset by half and by one and a half times the loop's range and
-sweeps the model again. Within the range the slope stays within 2% (9.85 against 10.02 mV/dB at
-slow_cold). Beyond it S6 limits on its offset, the slope falls to 2.7 mV/dB and the law is no
-longer monotonic, as the first cut's railed seeds did on transistors.
+sweeps the model again. Within the range the slope stays within 2% (9.51 against 9.69 mV/dB at
+slow_cold in the run of 961fe01). Beyond it S6 limits on its offset, the slope falls to 2.6 to
+2.9 mV/dB and the law is no longer monotonic, as the first cut's railed seeds did on transistors.
 
 CPU
 ---

@@ -43,65 +43,59 @@ Every figure below names the run that made it in its Source column:
 
 | Source | Run | Netlist |
 |---|---|---|
-| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit da7c035 | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
-| M | the model, trim and drift benches in the same CI run as A | Verilog-A model (`models/lowdex.va`), its parameters taken at the corner or seed from block runs of A's netlists |
-| B | `make record BENCH=trim CORNER=typical` on records/lowdex.toml of commit eed650d, 20 mismatch seeds (doc/records/trim.typical.txt) | schematic, cascade included |
+| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit 961fe01 | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
+| M | the model and trim benches in the same CI run as A | Verilog-A model (`models/lowdex.va`), its parameters taken at the corner or seed from block runs of A's netlists |
 | C | `signoff run signoff/cascade.toml` in the same CI run as A | cascade alone, extracted |
-| D | `make record BENCH=drift CORNER=typical` on records/lowdex.toml of commit 905eb9e (doc/records/drift.typical.txt) | cascade extracted, other blocks schematic, transistors |
-| E | `signoff sim signoff/lowdex.toml enable` at each corner on commit 27632b2 (doc/notes/enable_ibias.rst) | as A |
-| F | a 100 µs transient of the macro with its decoder and en low at typical, on the cells of E (doc/notes/enable_ibias.rst) | schematic, cascade included |
+| F | a 100 µs transient of the macro with its decoder and en low at typical, on the cells of commit 27632b2 (doc/notes/enable_ibias.rst) | schematic, cascade included |
 
 The corners are typical (tt, 1.2 V, 27 °C), slow_cold (ss with worst-case passives, 1.08 V,
 -20 °C) and fast_hot (ff with best-case passives, 1.32 V, 85 °C). Figures after trim use the
-codes found at 27 °C and 1.2 V at the corner's process, then held at the corner. Limits are the
-specification's, or the project's own where marked.
+codes found at 27 °C and 1.2 V at the corner's process, then held at the corner. The held figures
+keep those codes and move the supply and the temperature: at typical to 1.08, 1.2 and 1.32 V, each
+at -20, 27 and 85 °C; at slow_cold to -20, 27 and 85 °C at 1.08 V; at fast_hot the same at 1.32 V.
+Limits are the specification's, or the project's own where marked.
 
 | Parameter | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.52 dB | 0.61 dB | 0.83 dB | A |
-| Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.81 mV/dB | 9.65 mV/dB | A |
-| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.55 dB | +0.64 dB | -0.87 dB | A |
-| Intercept after trim, each of 20 mismatch seeds, CI bench | within ±1 dB | -0.47 to -0.15 dB | | | M |
-| Untrimmed intercept, the same 20 seeds | | -1.93 to +2.31 dB | | | M |
-| Intercept after trim, each of 20 mismatch seeds, transistor record | within ±1 dB | -0.62 to -0.16 dB | | | B |
-| Untrimmed intercept, the same 20 seeds | | -1.59 to +3.19 dB | | | B |
-| Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.5 mV | 25.4 mV | 24.2 mV | A |
-| Output at -60 dBFS after trim | 0.2 V nominal | 0.210 V | 0.192 V | 0.209 V | A |
-| Output rise from -50 to -10 dBFS at mid codes | 300 to 500 mV | 374.3 mV | 384.0 mV | 360.6 mV | A |
-| The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 384.0, 384.0 mV | 360.6, 360.6 mV | A |
-| Settling within 1 dB after a 20 dB step, up and down | at most 20 µs | 10.1, 10.3 µs | 12.2, 12.1 µs | 8.6, 8.3 µs | A |
-| Enable time, en to within 1 dB at -60 and -30 dBFS (project) | at most 20 µs | 8.9, 10.5 µs | 12.4, 9.5 µs | 2.8, 11.2 µs | A |
-| The same on the redesigned hold, bias current on before en (project) | at most 20 µs | 8.39, 10.45 µs | 12.40, 8.96 µs | 2.60, 11.41 µs | E |
-| The same with the bias current switched on by the en edge (project) | at most 20 µs | 8.64, 10.44 µs | 13.64, 8.94 µs | 2.62, 11.21 µs | E |
-| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.26, 0.18 mV | 0.010, 0.056 mV | 0.063, 0.041 mV | A |
-| Input-referred noise, 0.1 to 20 MHz | at most 50 µVrms | 30.2 µVrms | | | A |
-| Supply current, no input and 0 dBFS | at most 500 µA | 277.0, 282.6 µA | | | A |
+| Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.49 dB | 0.72 dB | 1.06 dB | A |
+| Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.11 mV/dB | A |
+| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.52 dB | -1.36 dB | -0.83 dB | A |
+| Intercept, codes held at the supply and temperature extremes (project) | within ±1.5 dB | -1.42 to -0.07 dB | -1.16 to +0.71 dB | -1.33 to -0.55 dB | A |
+| Shift of the fitted zero from 1.08 to 1.32 V at -20, 27 and 85 °C (project) | within ±0.5 dB | +0.02, -0.12, -0.20 dB | | | A |
+| Intercept drift, worse half of -20 to 85 °C against 27 °C (stretch, not met) | at most 0.01 dB/°C | +0.017 dB/°C | +0.019 dB/°C | +0.017 dB/°C | A |
+| Intercept after trim, each of 20 mismatch seeds | within ±1 dB | -0.43 to -0.20 dB | -0.47 to -0.03 dB | -0.48 to -0.09 dB | M |
+| Untrimmed intercept, the same 20 seeds | | -3.68 to +3.00 dB | -4.90 to +2.17 dB | -4.23 to +2.37 dB | M |
+| Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.5 mV | 24.3 mV | 24.0 mV | A |
+| Output at -60 dBFS after trim | 0.2 V nominal | 0.209 V | 0.205 V | 0.221 V | A |
+| Output rise from -50 to -10 dBFS at mid codes | 300 to 500 mV | 390.8 mV | 381.4 mV | 383.0 mV | A |
+| The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 381.4, 381.4 mV | 383.0, 383.0 mV | A |
+| Settling within 1 dB after a 20 dB step, up and down | at most 20 µs | 10.2, 10.3 µs | 12.4, 12.1 µs | 8.6, 8.3 µs | A |
+| Enable time, en to within 1 dB at -60 and -30 dBFS, bias current on before en (project) | at most 20 µs | 7.9, 11.2 µs | 10.4, 12.4 µs | 3.5, 10.5 µs | A |
+| The same with the bias current switched on by the en edge (project) | at most 20 µs | 7.9, 11.2 µs | 12.1, 12.4 µs | 3.6, 10.5 µs | A |
+| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.14, 0.14 mV | 0.05, 0.07 mV | 0.06, 0.07 mV | A |
+| Input-referred noise, 0.1 to 20 MHz | at most 50 µVrms | 30.0 µVrms | | | A |
+| Supply current, no input and 0 dBFS | at most 500 µA | 295.9, 301.6 µA | | | A |
 | Supply current with en low, 10 µA into ibias and ibias open | | 2.30 µA plus the 10 µA into ibias, 0.275 µA | | | F |
 | Op-amp phase margin into the pin load | at least 60° | 84.4° | 89.1° | 80.1° | A |
-| Offset loop phase margin (high-pass corner) | at least 60° | 76.0° (77 kHz) | 76.2° (80 kHz) | 75.4° (74 kHz) | A |
+| Offset loop phase margin (high-pass corner) | at least 60° | 75.8° (78 kHz) | 70.1° (110 kHz) | 77.8° (64 kHz) | A |
 | Bias 5 µs after the supply ramp and after en, over its settled value | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | A |
-| Offset loop correction, one sigma of 50 mismatch samples (project) | at most 0.2 | 0.088 | 0.081 | 0.101 | A |
+| Offset loop correction, one sigma of 50 mismatch samples (project) | at most 0.2 | 0.113 | 0.114 | 0.121 | A |
 | Slope code steps and tap steps that fail to raise the output | 0 | 0, 0 | 0, 0 | 0, 0 | A |
-| Model against transistors across the 60 dB sweep, mid codes | within 0.5 dB | 0.23 dB | | | M against A |
-| Log conformance of the model over 60 dB, mid codes (project) | at most 1.5 dB | 0.69 dB | 0.65 dB | 0.65 dB | M |
-| Log conformance over 70 dB (stretch, not met) | at most 1.5 dB | 2.02 dB | 1.82 dB | 2.29 dB | M |
-| Intercept drift over -20 to 85 °C, codes from 27 °C and 1.2 V held at the corner's supply (stretch, not met) | at most 0.01 dB/°C | +0.055 dB/°C | +0.042 dB/°C | +0.063 dB/°C | M |
-| The same on transistors, typical | at most 0.01 dB/°C | +0.066 dB/°C | | | D |
-| Cascade gain from the coupled input to S6 | 54 to 66 dB (project) | 62.8 dB | 65.8 dB | 59.2 dB | C |
+| Model against transistors across the 60 dB sweep, mid codes | within 0.5 dB | 0.22 dB | | | M against A |
+| Log conformance of the model over 60 dB, mid codes (project) | at most 1.5 dB | 0.61 dB | 0.76 dB | 0.86 dB | M |
+| Log conformance over 70 dB (stretch, not met at typical and fast_hot) | at most 1.5 dB | 1.86 dB | 0.83 dB | 2.98 dB | M |
+| Cascade gain from the coupled input to S6 | 54 to 66 dB (project) | 62.7 dB | 65.8 dB | 59.2 dB | C |
 
-The figures of source A are from the first bias design, whose intercept held only at the three
-corners. The bias has since been redesigned to hold the supply, and its temperature correction
-sized over the whole range (doc/notes/intercept_supply.rst). With the codes held, the design runs
-of that note put the fitted intercept within -1.31 to +1.05 dB at the four supply and temperature
-extremes of tt, ss and ff, and the drift bench of the unfinished CI run of 80a3be7 read -1.33 to
-+0.71 dB at the extremes that it had reached. The README carries that run's figures. This table
-will take them once a CI run of the redesigned bias has finished.
+The held intercept comes closest to its limit at typical, 1.08 V and -20 °C (-1.42 dB), and at
+both ends of fast_hot (-1.33 dB). The plot below gives it against temperature at each supply.
+
+![Intercept with the codes held, against temperature](held.png)
 
 ![Trimmed law and its error at three corners](law.png)
 
 The output carries ripple at twice the IF, as a full-wave detector does. Over the last 5 µs of
-the settling runs of source A, rssi holds 2.2 to 2.4 mV peak at 4 MHz at 0 dBFS (5.0 to 5.7 mV
-peak to peak) and about 1.6 mV peak at -20 dBFS at the three corners, against at most 0.04 mV
+the settling runs of source A, rssi holds 2.4 to 2.5 mV peak at 4 MHz at 0 dBFS (5.5 to 5.8 mV
+peak to peak) and about 1.6 to 1.7 mV peak at -20 dBFS at the three corners, against at most 0.07 mV
 at 2 MHz (printed by `make plots` from the waveforms). The 2 MHz row above counts only the
 component at the IF, and below about 0.3 mV it reads the simulator's resolution rather than the
 circuit. Average rssi over whole IF cycles when you sample it.
@@ -120,7 +114,7 @@ mode and DC offset never reach the first stage. Each pin presents 30 pF in serie
 0.75 pF, plus the 50 kΩ bias, to the source. The high-pass corner is near 110 kHz, and the loss at
 2 MHz is about 0.2 dB, which the trim takes out.
 
-An offset-cancellation loop (Gm-C, high-pass corner 74 to 80 kHz) closes around the cascade. While
+An offset-cancellation loop (Gm-C, high-pass corner 64 to 110 kHz over the corners) closes around the cascade. While
 en is low, and until a timer run from the bias current ends 2.5 to 4 µs after en, its integrator
 is held at its balance level, so every enable starts from zero correction. After en rises, rssi
 comes within 1 dB of its final value in at most 12.4 µs (enable time in the table). The output
@@ -259,7 +253,7 @@ The standard error lines of the second call are left out above.
 ![Slope and tap against their codes](trims.png)
 
 The slopes in the left plot come from 3 µs a level, so they read about half the settled slope
-(the sweep's trim reads 9.36 mV/dB at code 8 at typical, where this plot reads 5.78 mV/dB). They
+(the sweep's trim reads 9.77 mV/dB at code 8 at typical, where this plot reads 6.06 mV/dB). They
 show that every code step raises the slope. The right plot shows the taps
 stepped at the pins through the decoder at -30 dBFS, 3.3 to 3.9 mV a step at typical.
 
@@ -274,8 +268,8 @@ parameters `slope_code` and `intercept_code`. Its other parameters (each stage's
 offset and pole, the offset loop's range, the rectifier weights and knees, the pedestal, Rf, Cf,
 the DAC and the tap string) default to round design values. The model bench prints the set that
 it fits at each corner, and you can pass those to the instance. Against the transistors at
-typical it lies within 0.23 dB over the 60 dB sweep (source M). It models no noise. In the model
-bench its runs took 1/179 of the CPU of the transistors' 21-level sweep, and 1/32 with the core
+typical it lies within 0.22 dB over the 60 dB sweep (source M). It models no noise. In the model
+bench its runs took 1/297 of the CPU of the transistors' 21-level sweep, and 1/31 with the core
 and block runs that give its parameters.
 
 ## Layout
