@@ -103,8 +103,8 @@ sweep and drift benches' logs of the CI run of 961fe01 (cascade extracted, other
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the full tables: pins, operating
 conditions, every electrical figure with the run and netlist it comes from, the input interface
-and enable time, the trim procedure as the tester runs it with its tool, and the plots of the law, the held intercept,
-the trim codes, the seed spread, settling and the layout.
+and enable time, the trim procedure as the tester runs it with its tool, and the plots of the law,
+the held intercept, the trim codes, the seed spread, settling and the layout.
 
 ## Set-up and commands
 
