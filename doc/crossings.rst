@@ -118,49 +118,60 @@ the slope at every condition, the drift of each half of the range against 27 C a
 shift of the fitted zero from 1.08 to 1.32 V at -20 and 85 C. The held corners run at the tight
 setting, about 40 runs a corner.
 
-The record on the final cells was started and stopped unfinished, to keep the CI run that measured
-the CPU budget alone on the machine, so the tables below come from design runs instead. Those ran
-the analog core with the decoder's outputs driven at mid codes (no trim), the cascade from its
-schematic with its wire-load estimates, five levels from -60 to 0 dBFS in 15 dB steps each its own
-25 us run, with the final bias cells and the slope DAC as it was before its stacked devices
-(doc/notes/intercept_supply.rst). Each figure is the fitted zero against the same line at 27 C and
-1.2 V of its own process, so a trim at 27 C would add the fitted line's own offset there, which the
-same runs put at -0.12, -0.24 and -0.30 dB at ss, tt and ff.
+The record below is ``make crossings-held CROSSING_HELD="held_ss held_ff held_tt"
+CROSSING_WORKERS=8`` on the cells and benches of commit 961fe01, the commit of the CI run in the
+README (cascade extracted, other blocks schematic, the tight setting at every held corner). The trim at
+27 C and 1.2 V found codes 9 and 16 at tt, 8 and 12 at ss and 11 and 15 at ff, the same as CI's
+sweep bench at typical, slow_cold and fast_hot. Each corner took 39 to 41 ngspice runs and 3241 to
+4412 CPU s.
 
-Fitted zero against 27 C and 1.2 V of the same process, dB (limit within 1.5 dB once trimmed):
+Fitted intercept against -80 dBFS with the codes held, dB (row intercept_held, within 1.5 dB):
 
 +------------------+-----------+-----------+-----------+
 | Condition        | tt        | ss, wcs   | ff, bcs   |
 +==================+===========+===========+===========+
-| 1.08 V, -20 C    | -0.90     | -1.07     | -0.71     |
+| 1.08 V, -20 C    | -1.37     | -1.16     | -1.30     |
 +------------------+-----------+-----------+-----------+
-| 1.08 V, 85 C     | +0.46     | +1.17     | -0.54     |
+| 1.08 V, 85 C     | -0.07     | +0.72     | -0.93     |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, -20 C    | -0.86     | -0.95     | -0.75     |
+| 1.32 V, -20 C    | -1.34     | -1.03     | -1.26     |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, 85 C     | +0.23     | +1.00     | -1.01     |
+| 1.32 V, 85 C     | -0.28     | +0.58     | -1.32     |
++------------------+-----------+-----------+-----------+
+| 1.2 V, -20 C     | -1.33     | -1.05     | -1.26     |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 27 C      | -0.54     | -0.26     | -0.49     |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 85 C      | -0.17     | +0.68     | -1.16     |
 +------------------+-----------+-----------+-----------+
 
-Fitted slope at mid codes, mV/dB:
+Fitted slope with the codes held, mV/dB:
 
 +------------------+-----------+-----------+-----------+
 | Condition        | tt        | ss, wcs   | ff, bcs   |
 +==================+===========+===========+===========+
-| 1.08 V, -20 C    | 9.62      | 10.03     | 9.05      |
+| 1.08 V, -20 C    | 9.70      | 9.64      | 9.75      |
 +------------------+-----------+-----------+-----------+
-| 1.08 V, 85 C     | 9.90      | 10.42     | 9.20      |
+| 1.08 V, 85 C     | 10.24     | 10.35     | 10.08     |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, -20 C    | 9.86      | 10.41     | 9.22      |
+| 1.32 V, -20 C    | 9.94      | 9.99      | 9.95      |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, 85 C     | 9.90      | 10.48     | 9.16      |
+| 1.32 V, 85 C     | 10.25     | 10.41     | 10.05     |
 +------------------+-----------+-----------+-----------+
-| 1.2 V, 27 C      | 9.77      | 10.27     | 9.16      |
+| 1.2 V, -20 C     | 9.84      | 9.86      | 9.85      |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 27 C      | 9.98      | 10.02     | 9.96      |
++------------------+-----------+-----------+-----------+
+| 1.2 V, 85 C      | 10.26     | 10.40     | 10.06     |
 +------------------+-----------+-----------+-----------+
 
-With the fitted line's offset at 27 C added, the twelve extremes lie within -1.31 to +1.05 dB, the
-widest at ff, 1.32 V and 85 C (the fast_hot corner) and at ss, 1.08 V and -20 C (the slow_cold
-corner). CI's drift bench holds the trimmed codes at the CI corners' extremes on the extracted
-cascade, and its figures are in the README.
+All twelve extremes lie within -1.37 to +0.72 dB, closest to the limit at tt, 1.08 V and -20 C.
+The drift of the worse half against 27 C reads 0.0168, 0.0169 and 0.0164 dB/C at tt, ss and ff
+(stretch row intercept_drift, 0.01 dB/C, not met). The shift of the fitted zero from 1.08 to 1.32 V
+reads +0.03 and -0.21 dB at tt, +0.13 and -0.13 dB at ss and +0.04 and -0.40 dB at ff, at -20 and
+85 C. Design runs on the schematic at mid codes, which stood here before this record, had put the
+same twelve extremes within -1.31 to +1.05 dB with the fitted line's offset at 27 C added
+(doc/notes/intercept_supply.rst).
 
 Findings
 --------
@@ -179,4 +190,4 @@ plan's 100 kHz at slow_cold_high_vdd.
 The held intercept of the first bias design missed its row wherever the supply or the temperature
 left 1.2 V and 27 C (-6.8 to +6.3 dB), because Iptat balanced the supply sensitivity against the
 drift only at the two sign-off extremes. The bias was redesigned (doc/notes/intercept_supply.rst),
-and the tables above are on the redesigned cells.
+and the held tables above are on the redesigned cells.
