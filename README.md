@@ -122,8 +122,9 @@ make channel
 ```
 
 It builds the decoder, draws and extracts the cascade, then runs its levels side by side and prints
-each run as it ends. On commit e0088e1, with the build already made, it took 2 minutes 18 seconds on
-8 cores (cascade extracted, other blocks schematic) and read a span of 374.3 mV.
+each run as it ends. On commit cdb31d2 (the cells of 961fe01), with the build already made, it took
+2 minutes 54 seconds and 5.0 CPU minutes on 8 cores (cascade extracted, other blocks schematic) and
+read a span of 390.8 mV.
 
 Run the tests as CI does. `.ci/run` installs the Debian packages that are missing (python3-venv
 among them), empties `build/`, creates a virtual environment in `build/venv` with pytest and
