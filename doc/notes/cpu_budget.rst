@@ -235,7 +235,8 @@ that one is gone (5.8 of 39 s at typical, the values identical to the last digit
 eight operating points then takes 27 s, since each step gives up the direct Newton attempt only
 after ngspice's 50 iterations and goes on by gmin stepping. With ``itl2=20`` the core run took 13
 to 24 s against 24 to 30 at typical, slow_cold, fast_hot and two mismatch seeds, with every value
-within 1.3e-5 of its own (one-off decks), which would save about 10 CPU minutes over the trim and
+within 1.3e-5 of its own (one-off core decks of the current cells, cascade extracted, other blocks
+schematic), which would save about 10 CPU minutes over the trim and
 model benches; it is not in the CI run below and stays an open cut.
 
 The clean-clone CI run of 961fe01

@@ -92,9 +92,10 @@ not met (signoff/pending).
 
 ![Held intercept against temperature at each supply](doc/held.png)
 
-model_agreement reads 0.22 dB. It had read 0.5003 dB on the same bias, because the sum mirror's
-gain falls from 1.010 near rest to 1.004 near full scale, which the model now carries as a term of
-its own (doc/notes/model.rst).
+model_agreement reads 0.22 dB. In the clean-clone CI run of 80a3be7, on the same bias, it had read
+0.5003 dB, because the sum mirror's gain falls from 1.010 near rest to 1.004 near full scale
+(transistor runs of the core at typical, cascade extracted, other blocks schematic), which the
+model now carries as a term of its own (doc/notes/model.rst).
 
 ![Trimmed law at the three corners](doc/law.png)
 
@@ -311,8 +312,10 @@ The logic bench takes about 2 s. The last flow run took 104 s of wall time and 1
 an empty HOME and only the system directories on PATH, where python3 is the distribution's own.
 A clean-clone run of commit 961fe01 that way (empty HOME, system PATH, 8 cores, `signoff run -j 4`
 with two ngspice runs a command bench) gave SIGNOFF PASS on both configurations in 3892 s and 387.4
-CPU minutes. That is over the project's budget of 240 CPU minutes and 30 minutes of wall time: the
-held extremes, the trim at two more corners and the enable case with the bench current switched
-added about 130 CPU minutes, and the larger bias makes every transistor run about 40% dearer. The
-miss stands in signoff/pending (ci_cpu_budget), and doc/notes/cpu_budget.rst gives CPU by bench
-and the cuts that were measured.
+CPU minutes. The commits after 961fe01 change only documentation, plots and signoff/pending.
+
+That run is over the project's budget of 240 CPU minutes and 30 minutes of wall time: the held
+extremes, the trim at two more corners and the enable case with the bench current switched added
+about 130 CPU minutes, and the larger bias makes every transistor run about 40% dearer. The miss
+stands in signoff/pending (ci_cpu_budget), and doc/notes/cpu_budget.rst gives CPU by bench and the
+cuts that were measured.

@@ -252,7 +252,7 @@ The standard error lines of the second call are left out above.
 
 ![Slope and tap against their codes](trims.png)
 
-The slopes in the left plot come from 3 µs a level, so they read about half the settled slope
+The plots come from the trims bench of source A. The slopes in the left plot come from 3 µs a level, so they read about half the settled slope
 (the sweep's trim reads 9.77 mV/dB at code 8 at typical, where this plot reads 6.06 mV/dB). They
 show that every code step raises the slope. The right plot shows the taps
 stepped at the pins through the decoder at -30 dBFS, 3.3 to 3.9 mV a step at typical.
