@@ -142,7 +142,7 @@ def main():
     # runs of both channels
     used = [channel] if core is channel else [channel, core]
     print(f"ngspice_runs = {sum(each.runs for each in used)}")
-    print(f"tight_reruns = {sum(each.reruns for each in used)}")
+    print(f"stalled_reruns = {sum(each.reruns for each in used)}")
     print(f"cpu_s = {sum(each.cpu_seconds for each in used):.1f}", flush=True)
 
 

@@ -23,6 +23,11 @@ MID_SLOPE, MID_INTERCEPT = 8, 16
 TIGHT_OPTIONS = "reltol=1e-4 method=gear"
 CORNER_OPTIONS = {"typical": "reltol=3e-4 method=trap", "slow_cold": "reltol=2e-4 method=gear", "fast_hot": "reltol=3e-4 method=trap"}
 CORNER_MAX_STEP = {"typical": "20n", "fast_hot": "20n"}
+# A run that stalls ("timestep too small") runs again down this ladder, each setting once: the tight
+# setting, then the trapezoidal method at the same tolerance with a 5 ns step. Gear and trap stall at
+# different points, so the last setting does not repeat the stall that the tight one met; the
+# enable runs at the hold's release stalled at trap and at gear, but at neither with 5 ns.
+RERUN_LADDER = ((TIGHT_OPTIONS, MAX_STEP), ("reltol=1e-4 method=trap", "5n"))
 # ngspice processes a bench runs at a time; LOWDEX_WORKERS lowers it where several benches share the cores
 WORKERS = int(os.environ.get("LOWDEX_WORKERS", "4"))
 
@@ -37,6 +42,33 @@ _SLOTS = threading.BoundedSemaphore(WORKERS)
 def bench_options(corner=None):
     """Simulator options of a bench at a corner; a corner that the comparison did not clear gets the tight setting."""
     return CORNER_OPTIONS.get(corner or os.environ.get("SIGNOFF_CORNER", ""), TIGHT_OPTIONS)
+
+
+def next_setting(options, max_step):
+    """The setting after (options, max_step) on the rerun ladder: its first one from a bench setting,
+    the one below from a ladder setting, None from the last."""
+    ladder = list(RERUN_LADDER)
+    setting = (options, max_step)
+    if setting in ladder:
+        index = ladder.index(setting) + 1
+        return ladder[index] if index < len(ladder) else None
+    return ladder[0]
+
+
+def rerun_lines(lines, setting, following):
+    """A deck's lines with its options line and transient step moved from setting to following."""
+    options_line = f".options {setting[0]}"
+    if options_line not in lines:
+        raise SimulationError(f"the deck has no line '{options_line}' to rerun it with other options")
+    moved = []
+    for line in lines:
+        if line == options_line:
+            line = f".options {following[0]}"
+        elif line.startswith(".tran "):
+            words = line.split()
+            line = " ".join(following[1] if word == setting[1] else word for word in words)
+        moved.append(line)
+    return moved
 
 
 def bench_max_step(corner=None):
@@ -158,7 +190,7 @@ class Channel:
     def _quiet_source(self):
         return [f"vcommon common 0 {self.common_mode}", f"rsourcep common inp {SOURCE_OHMS:g}", f"rsourcen common inn {SOURCE_OHMS:g}"]
 
-    def _run(self, name, lines):
+    def _run(self, name, lines, setting=None):
         with self._count:
             self.runs += 1
         deck = self.folder / f"{name}.sp"
@@ -179,15 +211,16 @@ class Channel:
             self.cpu_seconds += cpu
         output = log.read_text(errors="replace")
         text = output + notes.read_text(errors="replace")
-        options_line = f".options {self.options}"
-        if "timestep too small" in text.lower() and self.options != TIGHT_OPTIONS and options_line in lines:
-            # trap can stall where gear does not, so such a run is repeated at the tight setting
+        setting = setting or (self.options, self.max_step)
+        following = next_setting(*setting) if self.options else None
+        if "timestep too small" in text.lower() and following and f".options {setting[0]}" in lines:
+            # the stalled run is repeated at the next setting of the ladder
             with self._count:
                 self.reruns += 1
-            self.log(f"{name}: timestep too small at {self.options}, running again at {TIGHT_OPTIONS}")
-            tight = [f".options {TIGHT_OPTIONS}" if line == options_line else
-                     line.replace(self.max_step, MAX_STEP) if line.startswith(".tran ") else line for line in lines]
-            return self._run(f"{name}_tight", tight)
+            self.log(f"{name}: timestep too small at {setting[0]} and {setting[1]} steps, "
+                     f"running again at {following[0]} and {following[1]} steps")
+            rerun = "tight" if following == RERUN_LADDER[0] else "last"
+            return self._run(f"{name}_{rerun}", rerun_lines(lines, setting, following), following)
         if process.returncode != 0 or FATAL.search(text):
             found = FATAL.search(text)
             raise SimulationError(f"ngspice run {name} failed ({found[0].strip() if found else f'exit {process.returncode}'}); "
@@ -297,5 +330,5 @@ class Channel:
 
     def report(self):
         print(f"ngspice_runs = {self.runs}")
-        print(f"tight_reruns = {self.reruns}")
+        print(f"stalled_reruns = {self.reruns}")
         print(f"cpu_s = {self.cpu_seconds:.1f}", flush=True)

@@ -9,7 +9,8 @@ import sys
 import time
 from pathlib import Path
 
-from benches.chip import BENCH_OPTIONS, MAX_STEP as TIGHT_STEP, TIGHT_OPTIONS, WORKERS, amplitude, bench_max_step, label, top_netlist
+from benches.chip import (BENCH_OPTIONS, RERUN_LADDER, WORKERS, amplitude, bench_max_step, label, next_setting,
+                          top_netlist)
 from measure.settle import SettleError, read_columns
 
 IF_HZ = 2e6
@@ -214,17 +215,21 @@ def main():
     print(f"running en rising, with the bench current on before en and switched with it, and the operating-point "
           f"reference at {', '.join(f'{level:g}' for level in LEVELS_DBFS)} dBFS", flush=True)
     def run(name, level, enable_at, stop, switched_bias=False):
-        try:
-            return simulate(folder, name, deck(name, header, netlist, top, level, enable_at, stop, options,
-                                               switched_bias=switched_bias))
-        except EnableError as error:
-            # trap can stall where gear does not, so such a run is repeated at the tight setting
-            log = (folder / f"{name}.log").read_text(errors="replace").lower()
-            if "timestep too small" not in log or options == TIGHT_OPTIONS:
-                raise
-            print(f"{name}: timestep too small at {options}, running again at {TIGHT_OPTIONS}", flush=True)
-            return simulate(folder, f"{name}_tight", deck(f"{name}_tight", header, netlist, top, level, enable_at, stop,
-                                                          TIGHT_OPTIONS, max_step=TIGHT_STEP, switched_bias=switched_bias))
+        # a run that stalls is repeated down the rerun ladder of benches/chip.py, each setting once
+        setting, title = (options, MAX_STEP), name
+        while True:
+            try:
+                return simulate(folder, title, deck(title, header, netlist, top, level, enable_at, stop, setting[0],
+                                                    max_step=setting[1], switched_bias=switched_bias))
+            except EnableError:
+                log = (folder / f"{title}.log").read_text(errors="replace").lower()
+                following = next_setting(*setting)
+                if "timestep too small" not in log or following is None:
+                    raise
+                print(f"{title}: timestep too small at {setting[0]} and {setting[1]} steps, running again at "
+                      f"{following[0]} and {following[1]} steps", flush=True)
+                setting = following
+                title = f"{name}_{'tight' if following == RERUN_LADDER[0] else 'last'}"
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         for level in LEVELS_DBFS:

@@ -4,7 +4,8 @@ import pytest
 
 import math
 
-from benches.chip import Channel, SimulationError, amplitude, bits, label, top_netlist
+from benches.chip import (RERUN_LADDER, Channel, SimulationError, amplitude, bits, label, next_setting, rerun_lines,
+                          top_netlist)
 
 
 def test_levels_in_volts():
@@ -269,3 +270,25 @@ def test_stepped_run_reads_the_end_of_each_code():
     assert channel.measures["code0"] == "avg v(xdut.xcore.vbr) from=1.300000000e-06 to=1.500000000e-06"
     assert channel.measures["code2"] == "avg v(xdut.xcore.vbr) from=2.300000000e-06 to=2.500000000e-06"
     assert channel.saves == ("v(xdut.xcore.vbr)",) and channel.schedule is None
+
+
+def test_rerun_ladder_goes_down_once():
+    # a bench setting goes to the ladder's top, each ladder setting to the one below, the last to none
+    assert next_setting("reltol=3e-4 method=trap", "20n") == RERUN_LADDER[0]
+    assert next_setting(*RERUN_LADDER[0]) == RERUN_LADDER[1]
+    assert next_setting(*RERUN_LADDER[-1]) is None
+    assert RERUN_LADDER[0] != RERUN_LADDER[1]
+
+
+def test_rerun_lines_move_options_and_step():
+    lines = ["* deck", ".options reltol=3e-4 method=trap", "vsupply vdd 0 {vdd}", ".tran 20n 2.5e-05 0 20n", ".meas tran a avg v(x) from=20n"]
+    moved = rerun_lines(lines, ("reltol=3e-4 method=trap", "20n"), ("reltol=1e-4 method=gear", "10n"))
+    assert moved[1] == ".options reltol=1e-4 method=gear"
+    assert moved[3] == ".tran 10n 2.5e-05 0 10n"
+    # only the transient line's step words move
+    assert moved[4] == lines[4] and moved[0] == lines[0] and moved[2] == lines[2]
+
+
+def test_rerun_lines_need_the_options_line():
+    with pytest.raises(SimulationError):
+        rerun_lines(["* deck", ".tran 20n 1e-05 0 20n"], ("reltol=3e-4 method=trap", "20n"), RERUN_LADDER[0])

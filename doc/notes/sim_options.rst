@@ -15,9 +15,19 @@ fast_hot   ``reltol=3e-4 method=trap``       20 ns
 =========  ================================  ================
 
 A looser setting is accepted only where every reading lies within 0.05 dB of the tight setting
-(``reltol=1e-4 method=gear``, 10 ns) at that corner. A run that stops with "timestep too small" at
-a looser setting is run again at the tight setting with a 10 ns step, and the channel, sweep,
-settle, trims and ripple benches print ``tight_reruns``; the enable bench prints the rerun's name.
+(``reltol=1e-4 method=gear``, 10 ns) at that corner. A run that stops with "timestep too small" is
+run again down a ladder of two settings, each once (``RERUN_LADDER`` in ``benches/chip.py``): the
+tight setting with a 10 ns step, then ``reltol=1e-4 method=trap`` with a 5 ns step, and it fails
+only when the last one stalls too. The channel, sweep, settle, trims and ripple benches print
+``stalled_reruns``; the enable bench prints each rerun's name (``_tight``, ``_last``).
+
+The second rung was added for the enable runs. At the hold's release, 3 to 4 us after en, four of
+the twelve runs of a clean-clone CI run stalled at their corner's setting (trap 3e-4 at typical,
+gear 2e-4 at slow_cold) and passed at the tight setting. The same four decks, run by hand, passed
+at both ``reltol=1e-4 method=trap`` and ``method=gear`` with a 5 ns step. Small changes elsewhere
+in the deck (a capacitor on the hold node, a resistor for the copy's gate switch) moved the stall
+from one run to another rather than removing it, so a stall of the tight setting on another host's
+arithmetic can't be ruled out, and the ladder gives such a run a setting of the other method.
 
 Comparison
 ----------
