@@ -165,6 +165,11 @@ Fitted slope with the codes held, mV/dB:
 | 1.2 V, 85 C      | 10.26     | 10.40     | 10.06     |
 +------------------+-----------+-----------+-----------+
 
+This record was made while the trim still aimed the two-point zero at -80 dBFS. The trim now aims
+it at -79.7 dBFS (doc/notes/ci_host.rst), which moves each corner's intercept code by the whole
+taps that the 0.3 dB takes, about one, and every held intercept of a corner by the same amount,
+0.31 to 0.36 dB up where the code moves. The record has not been run again with the new aim.
+
 All twelve extremes lie within -1.37 to +0.72 dB, closest to the limit at tt, 1.08 V and -20 C.
 The drift of the worse half against 27 C reads 0.0168, 0.0169 and 0.0164 dB/C at tt, ss and ff
 (stretch row intercept_drift, 0.01 dB/C, not met). The shift of the fitted zero from 1.08 to 1.32 V

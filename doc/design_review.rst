@@ -290,7 +290,8 @@ changed plan. Each was taken into the plan and the design.
        two-point line can pass while the fitted intercept fails.
      - The row passes while the specification's intercept fails
      - The held rows and the sizing use a line fitted over five levels, and the drift takes each
-       half of the range against 27 C at the corner's supply.
+       half of the range against 27 C at the corner's supply. The trim aims the two-point zero
+       0.3 dB above -80 dBFS, toward where the fitted line then crosses.
      - drift bench (intercept_held, intercept_drift)
    * - R35
      - A second PMOS diode in series with xp1 would put isum under the rectifier sources at

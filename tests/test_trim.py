@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from trim import CAL_LEVELS_DBFS, TrimError, line_through, trim
-from trim.procedure import TAP_STEP_V, dac_factor
+from trim import AIM_INTERCEPT_DBFS, CAL_LEVELS_DBFS, TrimError, line_through, trim
+from trim.procedure import TAP_STEP_V, TARGET_INTERCEPT_DBFS, dac_factor
 
 
 class LinearDevice:
@@ -33,16 +33,25 @@ def quiet(*_):
     pass
 
 
-# known device: needs slope code 5, and its zero sits 3 dB above the target
+# known device: needs slope code 5, and its zero sits 2.7 dB above the aim
 def test_known_device_gives_known_codes():
     device = LinearDevice(0.010 * dac_factor(8) / dac_factor(5), -77.0)
     result = trim(device, log=quiet)
     assert result.slope_code == 5
-    assert result.intercept_code == 16 + round(0.030 / TAP_STEP_V)
+    assert result.intercept_code == 16 + round(0.027 / TAP_STEP_V)
     assert result.untrimmed_slope_v_db == pytest.approx(device.slope(8), rel=1e-9)
     assert result.untrimmed_intercept_dbfs == pytest.approx(-77.0, abs=1e-9)
-    assert abs(device.intercept(result.slope_code, result.intercept_code) + 80) < 0.5 * TAP_STEP_V / 0.010
+    assert abs(device.intercept(result.slope_code, result.intercept_code) - AIM_INTERCEPT_DBFS) < 0.5 * TAP_STEP_V / 0.010
     assert result.measurements == 3
+
+
+# the aim lies above the target by a fraction of the taps' range, in the direction of the law's bow
+def test_aim_above_target():
+    assert 0 < AIM_INTERCEPT_DBFS - TARGET_INTERCEPT_DBFS < 1.0
+    device = LinearDevice(0.010, TARGET_INTERCEPT_DBFS)
+    result = trim(device, log=quiet)
+    assert result.intercept_code == 16 - round(0.010 * (AIM_INTERCEPT_DBFS - TARGET_INTERCEPT_DBFS) / TAP_STEP_V)
+    assert result.intercept_code < 16
 
 
 # a device twice as steep needs the bottom code, not a mid one
@@ -69,19 +78,19 @@ def test_half_step_slope_error_keeps_intercept():
     assert result.slope_code in (5, 6)
     assert abs(result.slope_v_db / 0.010 - 1) > 0.012
     true_intercept = device.intercept(result.slope_code, result.intercept_code)
-    assert abs(true_intercept + 80) < 0.17
+    assert abs(true_intercept - AIM_INTERCEPT_DBFS) < 0.17
 
-    # setting the -50 dBFS reading to 0.3 V instead misses by more than twice that
-    shift = 0.300 - device.volts(result.slope_code, 16, -50.0)
+    # setting the -50 dBFS reading to its aimed value instead misses by more than twice that
+    shift = 0.010 * (-50.0 - AIM_INTERCEPT_DBFS) - device.volts(result.slope_code, 16, -50.0)
     naive = device.intercept(result.slope_code, 16 + round(shift / TAP_STEP_V))
-    assert abs(naive + 80) > 0.34
+    assert abs(naive - AIM_INTERCEPT_DBFS) > 0.34
 
 
 # a tap step 20% larger than nominal is learnt from the first check
 def test_tap_step_is_measured():
     device = LinearDevice(0.010 * dac_factor(8) / dac_factor(7), -76.0, tap_step=1.2 * TAP_STEP_V)
     result = trim(device, log=quiet)
-    assert abs(device.intercept(result.slope_code, result.intercept_code) + 80) < 0.5 * 1.2 * TAP_STEP_V / 0.010 + 1e-9
+    assert abs(device.intercept(result.slope_code, result.intercept_code) - AIM_INTERCEPT_DBFS) < 0.5 * 1.2 * TAP_STEP_V / 0.010 + 1e-9
 
 
 def test_swapped_levels_fail():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from trim.procedure import TAP_STEP_V, dac_factor
+from trim.procedure import AIM_INTERCEPT_DBFS, TAP_STEP_V, dac_factor
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -30,21 +30,22 @@ def passes(name):
     return [line for line in lines if line.split("#", 1)[0].strip()]
 
 
-# known device: 9.5 mV/dB and zero at -77 dBFS need slope code 10 and tap 25
+# known device: 9.5 mV/dB and zero at -77 dBFS need slope code 10 and tap 24
 def test_known_device():
     print("straight-line device, 9.5 mV/dB at mid codes, zero at -77 dBFS")
     code, report, errors = tool(CASES / "trim_known.txt")
     assert code == 0, errors
     assert report["status"] == "done"
     assert report["slope_code"] == 10
-    assert report["intercept_code"] == 25
+    assert report["intercept_code"] == 24
     assert report["untrimmed_slope_mv_db"] == pytest.approx(9.5, abs=1e-3)
     assert report["untrimmed_intercept_dbfs"] == pytest.approx(-77.0, abs=1e-3)
     assert report["untrimmed_intercept_error_db"] == pytest.approx(3.0, abs=1e-3)
     assert report["slope_mv_db"] == pytest.approx(10.0, abs=1e-3)
 
-    # nine taps of 3.226 mV leave 0.968 mV, which is 0.097 dB at 10 mV/dB
-    assert report["residual_db"] == pytest.approx((30e-3 - 9 * TAP_STEP_V) / 10e-3, abs=1e-3)
+    # eight taps of 3.226 mV leave 1.194 mV at the aim, which is 0.119 dB at 10 mV/dB
+    assert report["aim_intercept_dbfs"] == pytest.approx(-79.7)
+    assert report["residual_db"] == pytest.approx((27e-3 - 8 * TAP_STEP_V) / 10e-3, abs=1e-3)
     assert report["at_limit"] is False
     assert report["passes_used"] == 3
     assert report["next"] is None and report["errors"] == []
@@ -56,16 +57,16 @@ def test_half_step_device_keeps_intercept():
     assert code == 0, errors
     assert report["slope_code"] == 10
     assert report["slope_mv_db"] / 10.0 - 1 == pytest.approx(dac_factor(10) / dac_factor(10.5) - 1, abs=1e-4)
-    assert report["intercept_code"] == 25
+    assert report["intercept_code"] == 24
     assert abs(report["residual_db"]) < 0.5 * TAP_STEP_V / (report["slope_mv_db"] * 1e-3)
 
-    # setting the -50 dBFS reading to 0.3 V instead would take tap 26 and miss by more than half a tap
+    # setting the -50 dBFS reading to the aimed line's instead would take tap 25 and miss by more than half a tap
     slope_v_db = report["slope_mv_db"] * 1e-3
     low = report["given"][1]["output_m50_v"]
-    naive_code = 16 + round((0.300 - low) / TAP_STEP_V)
+    naive_code = 16 + round((0.010 * (-50.0 - AIM_INTERCEPT_DBFS) - low) / TAP_STEP_V)
     naive_zero = -77.0 - (naive_code - 16) * TAP_STEP_V / slope_v_db
-    assert naive_code == 26
-    assert abs(naive_zero + 80) > 0.5 * TAP_STEP_V / slope_v_db
+    assert naive_code == 25
+    assert abs(naive_zero - AIM_INTERCEPT_DBFS) > 0.5 * TAP_STEP_V / slope_v_db
 
 
 # twice the slope must end at code 0, not at a mid code, and say so
@@ -92,7 +93,7 @@ def test_commas_match_blanks():
     text = "\n".join(",".join(line.split()) for line in passes("trim_known.txt")) + "\n"
     code, report, errors = tool(stdin=text)
     assert code == 0, errors
-    assert (report["slope_code"], report["intercept_code"]) == (10, 25)
+    assert (report["slope_code"], report["intercept_code"]) == (10, 24)
 
 
 @pytest.mark.parametrize("given", [0, 1, 2])
@@ -150,7 +151,7 @@ def test_refusal_keeps_what_was_given(name, line, reason, used, parses):
     if used >= 2:
         assert report["slope_code"] == 10
     if used == 3:
-        assert report["intercept_code"] == 25
+        assert report["intercept_code"] == 24
 
 
 def test_missing_file_is_a_usage_error(tmp_path):
@@ -168,17 +169,17 @@ def test_blank_input_asks_for_the_first_pass():
     assert report["next"] == {"slope_code": 8, "intercept_code": 16}
 
 
-def test_nominal_device_repeats_mid_codes():
-    print("nominal device, trimmed in two passes at the mid codes")
+def test_nominal_device_takes_one_tap_down():
+    print("nominal device, zero at -80 dBFS, trimmed one tap down to the aim")
     code, report, errors = tool(CASES / "trim_nominal.txt")
     assert code == 0, errors
-    assert (report["slope_code"], report["intercept_code"]) == (8, 16)
-    assert report["passes_used"] == 2
-    assert report["residual_db"] == pytest.approx(0.0, abs=1e-3)
+    assert (report["slope_code"], report["intercept_code"]) == (8, 15)
+    assert report["passes_used"] == 3
+    assert report["residual_db"] == pytest.approx(TAP_STEP_V / 10e-3 - (AIM_INTERCEPT_DBFS + 80.0), abs=1e-3)
 
 
 # transistor-level passes from the sweep bench's log give the bench's own codes
-@pytest.mark.parametrize("corner, codes", [("slow_cold", (9, 19)), ("fast_hot", (12, 14))])
+@pytest.mark.parametrize("corner, codes", [("slow_cold", (8, 11)), ("fast_hot", (11, 14))])
 def test_sweep_bench_passes(corner, codes):
     print(f"passes of the sweep bench's trim at {corner}")
     code, report, errors = tool(CASES / f"trim_sweep_{corner}.txt")

@@ -1,5 +1,5 @@
 """Lowdex two-point trim procedure."""
 
-from .procedure import CAL_LEVELS_DBFS, TrimError, TrimResult, line_through, trim
+from .procedure import AIM_INTERCEPT_DBFS, CAL_LEVELS_DBFS, TrimError, TrimResult, line_through, trim
 
-__all__ = ["CAL_LEVELS_DBFS", "TrimError", "TrimResult", "line_through", "trim"]
+__all__ = ["AIM_INTERCEPT_DBFS", "CAL_LEVELS_DBFS", "TrimError", "TrimResult", "line_through", "trim"]

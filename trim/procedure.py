@@ -6,6 +6,12 @@ import math
 CAL_LEVELS_DBFS = (-50.0, -10.0)
 TARGET_SLOPE_V_DB = 0.010
 TARGET_INTERCEPT_DBFS = -80.0
+# The law bows between the calibration levels, so the line fitted from -60 to 0 dBFS crosses zero
+# 0.35 to 0.6 dB below the two-point line (transistors, extracted cascade, 27 C, three corners).
+# The two-point zero is aimed 0.3 dB above the target, as far as the lowest slow_cold seeds of the
+# model's trim can follow and still stay a code off the bottom of the taps.
+LINE_GAP_DB = 0.3
+AIM_INTERCEPT_DBFS = TARGET_INTERCEPT_DBFS + LINE_GAP_DB
 SLOPE_CODES = 16
 INTERCEPT_CODES = 32
 MID_SLOPE = 8
@@ -36,7 +42,8 @@ class TrimResult:
 
     @property
     def residual_db(self):
-        return self.intercept_dbfs - TARGET_INTERCEPT_DBFS
+        """Miss of the two-point zero against its aim."""
+        return self.intercept_dbfs - AIM_INTERCEPT_DBFS
 
 
 def dac_factor(code):
@@ -58,8 +65,8 @@ def line_through(readings):
 
 
 def _output_at_target(slope, intercept):
-    """Output of the two-point line at the target intercept level, in volts."""
-    return slope * (TARGET_INTERCEPT_DBFS - intercept)
+    """Output of the two-point line at the aimed intercept level, in volts."""
+    return slope * (AIM_INTERCEPT_DBFS - intercept)
 
 
 def _clamp(code, top):

@@ -6,8 +6,8 @@ import json
 import math
 import sys
 
-from .procedure import (CAL_LEVELS_DBFS, INTERCEPT_CODES, SLOPE_CODES, TARGET_INTERCEPT_DBFS, TrimError, line_through,
-                        trim)
+from .procedure import (AIM_INTERCEPT_DBFS, CAL_LEVELS_DBFS, INTERCEPT_CODES, SLOPE_CODES, TARGET_INTERCEPT_DBFS, TrimError,
+                        line_through, trim)
 
 # The trim runs at 1.2 V, so a reading at or beyond either rail is a wiring, enable or unit fault.
 SUPPLY_V = 1.2
@@ -180,6 +180,7 @@ def run(lines, log):
         "untrimmed_intercept_error_db": None,
         "slope_mv_db": None,
         "intercept_dbfs": None,
+        "aim_intercept_dbfs": AIM_INTERCEPT_DBFS,
         "residual_db": None,
         "at_limit": None,
         "passes_used": replay.used,

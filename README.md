@@ -223,7 +223,9 @@ lengths are argued in doc/notes/cpu_budget.rst.
 `trim.trim(measure)` takes a function that returns the output at -50 and -10 dBFS for a slope code
 and an intercept code. It sets the slope code from the slope at mid codes, since the DAC is linear in
 code, then measures both levels again and picks the tap that puts the two-point line's zero at
--80 dBFS. A missing, non-finite or falling reading raises `TrimError`.
+-79.7 dBFS. The aim lies 0.3 dB above the -80 dBFS target because the law bows between the two
+levels, so the line fitted over -60 to 0 dBFS, which the intercept rows judge, crosses zero 0.35 to
+0.6 dB below the two-point line. A missing, non-finite or falling reading raises `TrimError`.
 
 On the tester, `python3 -m trim` replays the same procedure on the passes read from a file or
 standard input, prints the codes and the untrimmed and trimmed figures as JSON, and names the

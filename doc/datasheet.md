@@ -142,7 +142,9 @@ after it has settled. The benches hold each level 25 µs and average the last 5 
 The first pass is at the mid codes (slope 8, intercept 16). From its two-point slope the
 procedure sets the slope code, since the slope DAC is linear in code. It then measures both levels
 again and sets the intercept code so that the line through the two points crosses zero at
--80 dBFS, so that a slope left up to half a step off does not become intercept error. Up to three
+-79.7 dBFS, so that a slope left up to half a step off does not become intercept error. The aim
+lies 0.3 dB above the -80 dBFS target because the law bows between the two levels: the line
+fitted over -60 to 0 dBFS crosses zero 0.35 to 0.6 dB below the two-point line at 27 C. Up to three
 further passes check the chosen tap and learn the true tap step from what it moved. A trim takes
 two to five passes.
 
@@ -188,7 +190,8 @@ line that parsed appears under `given`. Repeat the refused pass and run the tool
 | status | done, next or refused |
 | slope_code, intercept_code | the codes to hold at the pins (slope_code is known after the first pass, intercept_code at the end) |
 | untrimmed_slope_mv_db, untrimmed_intercept_dbfs, untrimmed_intercept_error_db | the two-point line at mid codes |
-| slope_mv_db, intercept_dbfs, residual_db | the two-point line of the last pass, and its zero against -80 dBFS |
+| aim_intercept_dbfs | the zero that the procedure aims the two-point line at, -79.7 dBFS |
+| slope_mv_db, intercept_dbfs, residual_db | the two-point line of the last pass, and its zero against the aim |
 | at_limit | true when the procedure wanted a code beyond the end of its range |
 | passes_used | passes replayed |
 | next | codes of the pass to measure next, or null |
@@ -196,7 +199,7 @@ line that parsed appears under `given`. Repeat the refused pass and run the tool
 | errors | every refused line with its number, text and reason |
 
 A part with `at_limit` true lies outside the trim range, and `residual_db` shows how far its
-two-point line misses -80 dBFS.
+two-point line misses the aim.
 
 ### Running the trim pass by pass
 
@@ -224,21 +227,22 @@ trim: next pass: slope code 10, intercept code 16
 3
 ```
 
-After the third pass the trim is done, with slope code 10 and intercept code 25:
+After the third pass the trim is done, with slope code 10 and intercept code 24:
 
 ```
-$ printf '10 16 0.270 0.670\n10 25 0.299032 0.699032\n' >> passes.txt
+$ printf '10 16 0.270 0.670\n10 24 0.295806 0.695806\n' >> passes.txt
 $ python3 -m trim passes.txt; echo $?
 {
   "status": "done",
   "slope_code": 10,
-  "intercept_code": 25,
+  "intercept_code": 24,
   "untrimmed_slope_mv_db": 9.5,
   "untrimmed_intercept_dbfs": -77.0,
   "untrimmed_intercept_error_db": 3.0,
   "slope_mv_db": 10.0,
-  "intercept_dbfs": -79.9032,
-  "residual_db": 0.0968,
+  "intercept_dbfs": -79.5806,
+  "aim_intercept_dbfs": -79.7,
+  "residual_db": 0.1194,
   "at_limit": false,
   "passes_used": 3,
   "next": null,
