@@ -274,3 +274,15 @@ every transistor run for the rest. Cutting 148 CPU minutes would need either few
 rows ask for or cheaper devices, and neither is done: ci_cpu_budget stays in signoff/pending with
 the measured figure. The open cuts measured above (the core run's ``itl2``, looser abstol and
 vntol after a comparison at every corner) would save about 10 and 40 minutes.
+
+The sparse solver
+-----------------
+
+ngspice's KLU solver (``.options klu``) was tried on single runs of the CI run of 961fe01, its
+own decks with that one option added: a sweep level at -30 dBFS took 37.2 s of analysis against
+46.2 at typical (trap, reltol 3e-4, 20 ns) and read 0.011 mV higher, and 58.2 s against 63.5 at
+slow_cold (gear, reltol 2e-4) with the same reading to the last digit. Most of a run's time is
+the loading of the PSP devices, which KLU does not change, so it would save 8 to 19% of the
+transistor runs, about 40 of the 148 CPU minutes over the budget. The kit's own ngspice set-up
+warns that KLU does not yet work for every simulation, and it was not compared at every bench and
+corner, so it is not used.
