@@ -274,7 +274,7 @@ changed plan. Each was taken into the plan and the design.
      - CI over its budget
      - The budget is 240 CPU minutes. Benches share no results in signoff, so the drift bench
        trims on its own; model_drift moved to the records to pay for part of it. Not met: the
-       clean-clone CI run of 961fe01 took 387.4 CPU minutes, listed in signoff/pending
+       clean-clone CI run of b1aaffc took 400.7 CPU minutes, listed in signoff/pending
        (ci_cpu_budget).
      - CI's CPU total, printed by .ci/run; the table in doc/notes/cpu_budget.rst
    * - R33

@@ -239,31 +239,31 @@ within 1.3e-5 of its own (one-off core decks of the current cells, cascade extra
 schematic), which would save about 10 CPU minutes over the trim and
 model benches; it is not in the CI run below and stays an open cut.
 
-The clean-clone CI run of 961fe01
----------------------------------
+The clean-clone CI runs of 961fe01 and b1aaffc
+----------------------------------------------
 
 ``.ci/run`` on a clean clone of 961fe01, with an empty HOME, only the system directories on PATH,
 ``signoff run -j 4`` and two ngspice runs a command bench, gave SIGNOFF PASS on both configurations
 in 3892 s of wall time and 387.4 CPU minutes, against the budget of 240. CPU by command bench, as
 each printed it, summed over its corners and samples (CPU seconds):
 
-=========================  ==============  ===============
-Bench                      da7c035         961fe01
+=========================  ==============  ===============  ===============
+Bench                      da7c035         961fe01          b1aaffc
                            (first bias)
-=========================  ==============  ===============
-sweep                      3952            5225
-drift (transistors)                        5273
-trims                      1450            2123
-trim (model, 20 seeds)     863             2739 (typical 1220, slow_cold 803, fast_hot 717)
-channel                    1240            1618
-model                      1013            1323
-settle                     788             933
-enable                     642             1674
-ripple                     368             385
-model_drift (was drift)    258             records only
-Command benches            10574           21293
-Whole CI run, minutes      199.3           387.4
-=========================  ==============  ===============
+=========================  ==============  ===============  ===============
+sweep                      3952            5225             5201
+drift (transistors)                        5273             5712
+trims                      1450            2123             2288
+trim (model, 20 seeds)     863             2739             2701
+channel                    1240            1618             1550
+model                      1013            1323             1476
+settle                     788             933              1249
+enable                     642             1674             1563
+ripple                     368             385              461
+model_drift (was drift)    258             records only     records only
+Command benches            10574           21293            22201
+Whole CI run, minutes      199.3           387.4            400.7
+=========================  ==============  ===============  ===============
 
 The rest of the run (build, layout and extraction, the cascade configuration, the deck benches
 with the 150 mismatch samples of range, logic, flow and the planted faults) took about 32.5
@@ -274,6 +274,13 @@ every transistor run for the rest. Cutting 148 CPU minutes would need either few
 rows ask for or cheaper devices, and neither is done: ci_cpu_budget stays in signoff/pending with
 the measured figure. The open cuts measured above (the core run's ``itl2``, looser abstol and
 vntol after a comparison at every corner) would save about 10 and 40 minutes.
+
+The run of b1aaffc (the same way, 4021 s of wall time) carries the rerun ladder, the model built as
+generic code and the trim's new aim (doc/notes/ci_host.rst). Its runs are those of 961fe01, except
+that one drift level at fast_hot stalled and ran again at the tight setting, and two enable runs
+at typical did so against four before. Magic and KLayout runs of other layout work shared the
+machine during its first half hour, which is the likeliest cause of the settle and model benches'
+growth, since their runs did not change.
 
 The sparse solver
 -----------------

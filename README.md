@@ -34,7 +34,7 @@ terminals of the 2 kΩ source.
 ## Results
 
 Every figure below comes from `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit
-961fe01, which gave SIGNOFF PASS on both configurations. The cascade is simulated as extracted from
+b1aaffc, which gave SIGNOFF PASS on both configurations. The cascade is simulated as extracted from
 its layout (Magic, capacitance only, parallel fingers merged by `layout/merge.py`), and the other
 blocks from their schematics with junction areas and estimated wire loads. Rows marked model come
 from the Verilog-A model (`models/lowdex.va`), whose parameters are taken from block runs of the
@@ -46,15 +46,15 @@ corner.
 |---|---|---|---|---|
 | channel_typical, channel_corners: rise from -50 to -10 dBFS | 300 to 500 mV | 390.8 mV | 381.4 mV | 383.0 mV |
 | channel_common_mode (project): the same at 0.2 and 1.0 V common mode | 300 to 500 mV | | 381.4, 381.4 mV | 383.0, 383.0 mV |
-| conformance over 60 dB after trim | at most 1.5 dB | 0.49 dB | 0.72 dB | 1.06 dB |
-| slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.11 mV/dB |
-| intercept against -80 dBFS, codes held | within 1.5 dB | -0.52 dB | -1.36 dB | -0.83 dB |
-| intercept_held (project): fitted intercept with the codes held at the range's extremes | within 1.5 dB | -1.42 to -0.07 dB (nine conditions) | -1.16, -0.27, +0.71 dB | -1.33, -0.55, -1.33 dB |
-| intercept_supply_shift (project): fitted zero at 1.32 V less 1.08 V, at -20, 27 and 85 °C | within 0.5 dB | +0.02, -0.12, -0.20 dB | | |
-| intercept_drift (stretch): worse half of -20 to 85 °C against 27 °C at the corner's supply | at most 0.01 dB/°C | +0.017 dB/°C (missed) | +0.019 dB/°C (missed) | +0.017 dB/°C (missed) |
-| monotonic: smallest 3 dB step | at least 1 mV | 26.5 mV | 24.3 mV | 24.0 mV |
-| Codes found by the trim (slope, tap) | | 9, 16 | 8, 12 | 11, 15 |
-| Untrimmed slope and intercept | | 9.77 mV/dB, -0.12 dB | 10.04 mV/dB, -1.33 dB | 9.33 mV/dB, -0.27 dB |
+| conformance over 60 dB after trim | at most 1.5 dB | 0.50 dB | 0.72 dB | 1.05 dB |
+| slope | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.10 mV/dB |
+| intercept against -80 dBFS, codes held | within 1.5 dB | -0.18 dB | -1.00 dB | -0.53 dB |
+| intercept_held (project): fitted intercept with the codes held at the range's extremes | within 1.5 dB | -1.09 to +0.24 dB (nine conditions) | -0.80, +0.08, +1.05 dB | -0.98, -0.23, -1.03 dB |
+| intercept_supply_shift (project): fitted zero at 1.32 V less 1.08 V, at -20, 27 and 85 °C | within 0.5 dB | +0.03, -0.12, -0.19 dB | | |
+| intercept_drift (stretch): worse half of -20 to 85 °C against 27 °C at the corner's supply | at most 0.01 dB/°C | +0.018 dB/°C (missed) | +0.019 dB/°C (missed) | +0.016 dB/°C (missed) |
+| monotonic: smallest 3 dB step | at least 1 mV | 26.6 mV | 24.3 mV | 23.9 mV |
+| Codes found by the trim (slope, tap) | | 9, 15 | 8, 11 | 11, 14 |
+| Untrimmed slope and intercept | | 9.77 mV/dB, -0.10 dB | 10.04 mV/dB, -1.33 dB | 9.33 mV/dB, -0.27 dB |
 | settling: 20 dB up and down | at most 20 µs | 10.2, 10.3 µs | 12.4, 12.1 µs | 8.6, 8.3 µs |
 | slope_code_direction: decoder pins, core levels | 0 reversals | 0, 0 | 0, 0 | 0, 0 |
 | intercept_code_direction: taps stepped at the pins at -30 dBFS | 0 reversals | 0 | 0 | 0 |
@@ -62,17 +62,17 @@ corner.
 | enable_time (project): the same with the bias current switched on by the en edge | at most 20 µs | 7.9, 11.2 µs | 12.1, 12.4 µs | 3.6, 10.5 µs |
 | offset_range_sigma (project): one sigma of the loop's share, 50 samples | at most 0.2 | 0.113 | 0.114 | 0.121 |
 | offset_range_samples (project): every sample | within ±0.9 | -0.28 to +0.27 | -0.29 to +0.27 | -0.30 to +0.28 |
-| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.14, 0.14 mV | 0.05, 0.07 mV | 0.06, 0.07 mV |
-| intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.43 to -0.20 dB | | |
-| intercept_trim_corners (project): the same at the corner's process and passives (model) | within ±1 dB | | -0.47 to -0.03 dB | -0.48 to -0.09 dB |
+| channel_ripple (project): 2 MHz content of rssi, -10 and 0 dBFS | at most 2 mV | 0.11, 0.02 mV | 0.05, 0.07 mV | 0.11, 0.09 mV |
+| intercept_trim: 20 mismatch seeds, trimmed, then swept (model) | within ±1 dB | -0.26 to +0.12 dB | | |
+| intercept_trim_corners (project): the same at the corner's process and passives (model) | within ±1 dB | | -0.27 to +0.18 dB | -0.17 to +0.21 dB |
 | trim_codes_inside (project): seeds with a code at an end of its range (model) | 0 | 0 | 0 | 0 |
 | The same seeds untrimmed (model) | | -3.68 to +3.00 dB | -4.90 to +2.17 dB | -4.23 to +2.37 dB |
-| model_agreement: model against transistors, 21 levels at mid codes | at most 0.5 dB | 0.22 dB | | |
+| model_agreement: model against transistors, 21 levels at mid codes | at most 0.5 dB | 0.24 dB | | |
 | model_conformance (project): the model's own law over 60 dB | at most 1.5 dB | 0.61 dB | 0.76 dB | 0.86 dB |
 | conformance_70db_model (stretch): the model over 70 dB | at most 1.5 dB | 1.86 dB (missed) | 0.83 dB | 2.98 dB (missed) |
 | logic_bench, logic_vectors: decoder testbench, RTL and netlist | 0 failures, at least 1024 vectors | 0, 1024 | | |
 | logic_slack, logic_route: routed decoder, slow and fast Liberty | at least 0 ns, 0 violations | 4.14 ns, 0 | | |
-| Reading at -60 dBFS after trim | 0.2 V planned | 0.21 V | 0.21 V | 0.22 V |
+| Reading at -60 dBFS after trim | 0.2 V planned | 0.21 V | 0.20 V | 0.22 V |
 | Rectifier gate margin below threshold, R0 and R6 | at least 0.1 V | 0.27, 0.21 V | 0.17, 0.15 V | 0.40, 0.31 V |
 | Sum mirror at 0 dBFS: xp1 and xp2 source-drain voltage, lowest isum | | 0.36, 0.42, 0.84 V | 0.43, 0.19, 0.65 V | 0.27, 0.66, 1.05 V |
 | noise: input-referred, 0.1 to 20 MHz | at most 50 µVrms | 30.0 µVrms | | |
@@ -85,14 +85,15 @@ The bias holds the supply at its causes: the constant-gm core is self-cascoded, 
 stage unit and the rectifier unit at replicas of their tails' drain voltages, so the held zero
 moves by at most 0.2 dB from 1.08 to 1.32 V at typical. The temperature correction at vg is mostly
 a VGS/R current, whose size holds over process, with a small PTAT share. What is left of the held
-intercept is the drift's curvature and its process spread: the closest figures to the limit are
--1.42 dB at typical, 1.08 V and -20 °C, and -1.33 dB at both ends of fast_hot
-(doc/notes/intercept_supply.rst). The stretch row intercept_drift is judged on transistors and is
+intercept is the drift's curvature and its process spread (doc/notes/intercept_supply.rst). The
+trim aims the two-point zero 0.3 dB above -80 dBFS, where the fitted line then crosses, which
+centres the held figures: they lie within -1.09 to +1.05 dB, closest to the limit at slow_cold,
+1.08 V and 85 °C, and at typical, 1.08 V and -20 °C. The stretch row intercept_drift is judged on transistors and is
 not met (signoff/pending).
 
 ![Held intercept against temperature at each supply](doc/held.png)
 
-model_agreement reads 0.22 dB. In the clean-clone CI run of 80a3be7, on the same bias, it had read
+model_agreement reads 0.24 dB. In the clean-clone CI run of 80a3be7, on the same bias, it had read
 0.5003 dB, because the sum mirror's gain falls from 1.010 near rest to 1.004 near full scale
 (transistor runs of the core at typical, cascade extracted, other blocks schematic), which the
 model now carries as a term of its own (doc/notes/model.rst).
@@ -100,7 +101,7 @@ model now carries as a term of its own (doc/notes/model.rst).
 ![Trimmed law at the three corners](doc/law.png)
 
 Both plots are written by `scripts/plot_datasheet.py` (`make plots`, which needs matplotlib) from the
-sweep and drift benches' logs of the CI run of 961fe01 (cascade extracted, other blocks schematic).
+sweep and drift benches' logs of the CI run of b1aaffc (cascade extracted, other blocks schematic).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the full tables: pins, operating
 conditions, every electrical figure with the run and netlist it comes from, the input interface
@@ -312,9 +313,13 @@ The logic bench takes about 2 s. The last flow run took 104 s of wall time and 1
 
 `.ci/run` creates a virtual environment under build/ for pytest and matplotlib, so it runs with
 an empty HOME and only the system directories on PATH, where python3 is the distribution's own.
-A clean-clone run of commit 961fe01 that way (empty HOME, system PATH, 8 cores, `signoff run -j 4`
-with two ngspice runs a command bench) gave SIGNOFF PASS on both configurations in 3892 s and 387.4
-CPU minutes. The commits after 961fe01 change only documentation, plots and signoff/pending.
+A clean-clone run of commit b1aaffc that way (empty HOME, system PATH, 8 cores, `signoff run -j 4`
+with two ngspice runs a command bench) gave SIGNOFF PASS on both configurations in 4021 s and 400.7
+CPU minutes. The commits after b1aaffc change only documentation, plots and signoff/pending.
+
+The project's CI had failed on an earlier commit on another host, in a row that its kept output
+does not show. doc/notes/ci_host.rst gives the ways two hosts were found to part and their fixes:
+the model built as generic code, a second rerun setting for stalled runs, and the trim's aim.
 
 That run is over the project's budget of 240 CPU minutes and 30 minutes of wall time: the held
 extremes, the trim at two more corners and the enable case with the bench current switched added

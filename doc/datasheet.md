@@ -43,7 +43,7 @@ Every figure below names the run that made it in its Source column:
 
 | Source | Run | Netlist |
 |---|---|---|
-| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit 961fe01 | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
+| A | `signoff run signoff/lowdex.toml` in the clean-clone CI run of commit b1aaffc | cascade extracted from its layout (Magic, capacitance only, fingers merged), other blocks schematic with junction areas and estimated wire loads |
 | M | the model and trim benches in the same CI run as A | Verilog-A model (`models/lowdex.va`), its parameters taken at the corner or seed from block runs of A's netlists |
 | C | `signoff run signoff/cascade.toml` in the same CI run as A | cascade alone, extracted |
 | F | a 100 µs transient of the macro with its decoder and en low at typical, on the cells of commit 27632b2 (doc/notes/enable_ibias.rst) | schematic, cascade included |
@@ -57,22 +57,22 @@ Limits are the specification's, or the project's own where marked.
 
 | Parameter | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.49 dB | 0.72 dB | 1.06 dB | A |
-| Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.11 mV/dB | A |
-| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.52 dB | -1.36 dB | -0.83 dB | A |
-| Intercept, codes held at the supply and temperature extremes (project) | within ±1.5 dB | -1.42 to -0.07 dB | -1.16 to +0.71 dB | -1.33 to -0.55 dB | A |
-| Shift of the fitted zero from 1.08 to 1.32 V at -20, 27 and 85 °C (project) | within ±0.5 dB | +0.02, -0.12, -0.20 dB | | | A |
-| Intercept drift, worse half of -20 to 85 °C against 27 °C (stretch, not met) | at most 0.01 dB/°C | +0.017 dB/°C | +0.019 dB/°C | +0.017 dB/°C | A |
-| Intercept after trim, each of 20 mismatch seeds | within ±1 dB | -0.43 to -0.20 dB | -0.47 to -0.03 dB | -0.48 to -0.09 dB | M |
+| Log conformance to the fitted line over 60 dB after trim | at most 1.5 dB | 0.50 dB | 0.72 dB | 1.05 dB | A |
+| Slope of the fitted line | 9.5 to 10.5 mV/dB | 9.95 mV/dB | 9.57 mV/dB | 10.10 mV/dB | A |
+| Intercept against -80 dBFS, codes held | within ±1.5 dB | -0.18 dB | -1.00 dB | -0.53 dB | A |
+| Intercept, codes held at the supply and temperature extremes (project) | within ±1.5 dB | -1.09 to +0.24 dB | -0.80 to +1.05 dB | -1.03 to -0.23 dB | A |
+| Shift of the fitted zero from 1.08 to 1.32 V at -20, 27 and 85 °C (project) | within ±0.5 dB | +0.03, -0.12, -0.19 dB | | | A |
+| Intercept drift, worse half of -20 to 85 °C against 27 °C (stretch, not met) | at most 0.01 dB/°C | +0.018 dB/°C | +0.019 dB/°C | +0.016 dB/°C | A |
+| Intercept after trim, each of 20 mismatch seeds | within ±1 dB | -0.26 to +0.12 dB | -0.27 to +0.18 dB | -0.17 to +0.21 dB | M |
 | Untrimmed intercept, the same 20 seeds | | -3.68 to +3.00 dB | -4.90 to +2.17 dB | -4.23 to +2.37 dB | M |
-| Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.5 mV | 24.3 mV | 24.0 mV | A |
-| Output at -60 dBFS after trim | 0.2 V nominal | 0.209 V | 0.205 V | 0.221 V | A |
+| Smallest output rise over one 3 dB step (monotonic) | at least 1 mV | 26.6 mV | 24.3 mV | 23.9 mV | A |
+| Output at -60 dBFS after trim | 0.2 V nominal | 0.206 V | 0.202 V | 0.218 V | A |
 | Output rise from -50 to -10 dBFS at mid codes | 300 to 500 mV | 390.8 mV | 381.4 mV | 383.0 mV | A |
 | The same at 0.2 and 1.0 V input common mode (project) | 300 to 500 mV | | 381.4, 381.4 mV | 383.0, 383.0 mV | A |
 | Settling within 1 dB after a 20 dB step, up and down | at most 20 µs | 10.2, 10.3 µs | 12.4, 12.1 µs | 8.6, 8.3 µs | A |
 | Enable time, en to within 1 dB at -60 and -30 dBFS, bias current on before en (project) | at most 20 µs | 7.9, 11.2 µs | 10.4, 12.4 µs | 3.5, 10.5 µs | A |
 | The same with the bias current switched on by the en edge (project) | at most 20 µs | 7.9, 11.2 µs | 12.1, 12.4 µs | 3.6, 10.5 µs | A |
-| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.14, 0.14 mV | 0.05, 0.07 mV | 0.06, 0.07 mV | A |
+| 2 MHz content of rssi at -10 and 0 dBFS, mid codes (project) | at most 2 mV | 0.11, 0.02 mV | 0.05, 0.07 mV | 0.11, 0.09 mV | A |
 | Input-referred noise, 0.1 to 20 MHz | at most 50 µVrms | 30.0 µVrms | | | A |
 | Supply current, no input and 0 dBFS | at most 500 µA | 295.9, 301.6 µA | | | A |
 | Supply current with en low, 10 µA into ibias and ibias open | | 2.30 µA plus the 10 µA into ibias, 0.275 µA | | | F |
@@ -81,13 +81,13 @@ Limits are the specification's, or the project's own where marked.
 | Bias 5 µs after the supply ramp and after en, over its settled value | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | A |
 | Offset loop correction, one sigma of 50 mismatch samples (project) | at most 0.2 | 0.113 | 0.114 | 0.121 | A |
 | Slope code steps and tap steps that fail to raise the output | 0 | 0, 0 | 0, 0 | 0, 0 | A |
-| Model against transistors across the 60 dB sweep, mid codes | within 0.5 dB | 0.22 dB | | | M against A |
+| Model against transistors across the 60 dB sweep, mid codes | within 0.5 dB | 0.24 dB | | | M against A |
 | Log conformance of the model over 60 dB, mid codes (project) | at most 1.5 dB | 0.61 dB | 0.76 dB | 0.86 dB | M |
 | Log conformance over 70 dB (stretch, not met at typical and fast_hot) | at most 1.5 dB | 1.86 dB | 0.83 dB | 2.98 dB | M |
 | Cascade gain from the coupled input to S6 | 54 to 66 dB (project) | 62.7 dB | 65.8 dB | 59.2 dB | C |
 
-The held intercept comes closest to its limit at typical, 1.08 V and -20 °C (-1.42 dB), and at
-both ends of fast_hot (-1.33 dB). The plot below gives it against temperature at each supply.
+The held intercept comes closest to its limit at slow_cold, 1.08 V and 85 °C (+1.05 dB), and at
+typical, 1.08 V and -20 °C (-1.09 dB). The plot below gives it against temperature at each supply.
 
 ![Intercept with the codes held, against temperature](held.png)
 
@@ -259,7 +259,7 @@ The standard error lines of the second call are left out above.
 The plots come from the trims bench of source A. The slopes in the left plot come from 3 µs a level, so they read about half the settled slope
 (the sweep's trim reads 9.77 mV/dB at code 8 at typical, where this plot reads 6.06 mV/dB). They
 show that every code step raises the slope. The right plot shows the taps
-stepped at the pins through the decoder at -30 dBFS, 3.3 to 3.9 mV a step at typical.
+stepped at the pins through the decoder at -30 dBFS, 3.4 to 3.9 mV a step at typical.
 
 ![Intercept of 20 seeds before and after trim](trim_spread.png)
 
@@ -272,8 +272,8 @@ parameters `slope_code` and `intercept_code`. Its other parameters (each stage's
 offset and pole, the offset loop's range, the rectifier weights and knees, the pedestal, Rf, Cf,
 the DAC and the tap string) default to round design values. The model bench prints the set that
 it fits at each corner, and you can pass those to the instance. Against the transistors at
-typical it lies within 0.22 dB over the 60 dB sweep (source M). It models no noise. In the model
-bench its runs took 1/297 of the CPU of the transistors' 21-level sweep, and 1/31 with the core
+typical it lies within 0.24 dB over the 60 dB sweep (source M). It models no noise. In the model
+bench its runs took 1/314 of the CPU of the transistors' 21-level sweep, and 1/24 with the core
 and block runs that give its parameters.
 
 ## Layout
