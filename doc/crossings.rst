@@ -119,30 +119,30 @@ shift of the fitted zero from 1.08 to 1.32 V at -20 and 85 C. The held corners r
 setting, about 40 runs a corner.
 
 The record below is ``make crossings-held CROSSING_HELD="held_ss held_ff held_tt"
-CROSSING_WORKERS=8`` on the cells and benches of commit 961fe01, the commit of the CI run in the
-README (cascade extracted, other blocks schematic, the tight setting at every held corner). The trim at
-27 C and 1.2 V found codes 9 and 16 at tt, 8 and 12 at ss and 11 and 15 at ff, the same as CI's
-sweep bench at typical, slow_cold and fast_hot. Each corner took 39 to 41 ngspice runs and 3241 to
-4412 CPU s.
+CROSSING_WORKERS=8`` on the cells and benches of commit a8f159c, with the trim aimed at -79.7 dBFS
+(cascade extracted, other blocks schematic, the tight setting at every held corner). The cells and
+benches are those of the CI run of b1aaffc in the README. The trim at 27 C and 1.2 V found codes 9
+and 15 at tt, 8 and 11 at ss and 11 and 14 at ff, the same as CI's sweep bench at typical,
+slow_cold and fast_hot. Each corner took 39 to 41 ngspice runs and 2907 to 3722 CPU s.
 
 Fitted intercept against -80 dBFS with the codes held, dB (row intercept_held, within 1.5 dB):
 
 +------------------+-----------+-----------+-----------+
 | Condition        | tt        | ss, wcs   | ff, bcs   |
 +==================+===========+===========+===========+
-| 1.08 V, -20 C    | -1.37     | -1.16     | -1.30     |
+| 1.08 V, -20 C    | -1.04     | -0.79     | -0.99     |
 +------------------+-----------+-----------+-----------+
-| 1.08 V, 85 C     | -0.07     | +0.72     | -0.93     |
+| 1.08 V, 85 C     | +0.24     | +1.05     | -0.64     |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, -20 C    | -1.34     | -1.03     | -1.26     |
+| 1.32 V, -20 C    | -0.99     | -0.66     | -0.94     |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, 85 C     | -0.28     | +0.58     | -1.32     |
+| 1.32 V, 85 C     | +0.05     | +0.93     | -1.02     |
 +------------------+-----------+-----------+-----------+
-| 1.2 V, -20 C     | -1.33     | -1.05     | -1.26     |
+| 1.2 V, -20 C     | -0.99     | -0.69     | -0.95     |
 +------------------+-----------+-----------+-----------+
-| 1.2 V, 27 C      | -0.54     | -0.26     | -0.49     |
+| 1.2 V, 27 C      | -0.21     | +0.10     | -0.19     |
 +------------------+-----------+-----------+-----------+
-| 1.2 V, 85 C      | -0.17     | +0.68     | -1.16     |
+| 1.2 V, 85 C      | +0.15     | +1.03     | -0.87     |
 +------------------+-----------+-----------+-----------+
 
 Fitted slope with the codes held, mV/dB:
@@ -152,11 +152,11 @@ Fitted slope with the codes held, mV/dB:
 +==================+===========+===========+===========+
 | 1.08 V, -20 C    | 9.70      | 9.64      | 9.75      |
 +------------------+-----------+-----------+-----------+
-| 1.08 V, 85 C     | 10.24     | 10.35     | 10.08     |
+| 1.08 V, 85 C     | 10.24     | 10.34     | 10.08     |
 +------------------+-----------+-----------+-----------+
 | 1.32 V, -20 C    | 9.94      | 9.99      | 9.95      |
 +------------------+-----------+-----------+-----------+
-| 1.32 V, 85 C     | 10.25     | 10.41     | 10.05     |
+| 1.32 V, 85 C     | 10.25     | 10.41     | 10.04     |
 +------------------+-----------+-----------+-----------+
 | 1.2 V, -20 C     | 9.84      | 9.86      | 9.85      |
 +------------------+-----------+-----------+-----------+
@@ -165,17 +165,16 @@ Fitted slope with the codes held, mV/dB:
 | 1.2 V, 85 C      | 10.26     | 10.40     | 10.06     |
 +------------------+-----------+-----------+-----------+
 
-This record was made while the trim still aimed the two-point zero at -80 dBFS. The trim now aims
-it at -79.7 dBFS (doc/notes/ci_host.rst), which moves each corner's intercept code by the whole
-taps that the 0.3 dB takes, about one, and every held intercept of a corner by the same amount,
-0.31 to 0.36 dB up where the code moves. The record has not been run again with the new aim.
+All twelve extremes lie within -1.04 to +1.05 dB, closest to the limit at ss, 1.08 V and 85 C,
+and at tt, 1.08 V and -20 C. The drift of the worse half against 27 C reads 0.0166, 0.0168 and
+0.0162 dB/C at tt, ss and ff (stretch row intercept_drift, 0.01 dB/C, not met). The shift of the
+fitted zero from 1.08 to 1.32 V reads +0.04 and -0.19 dB at tt, +0.14 and -0.12 dB at ss and
++0.05 and -0.38 dB at ff, at -20 and 85 C.
 
-All twelve extremes lie within -1.37 to +0.72 dB, closest to the limit at tt, 1.08 V and -20 C.
-The drift of the worse half against 27 C reads 0.0168, 0.0169 and 0.0164 dB/C at tt, ss and ff
-(stretch row intercept_drift, 0.01 dB/C, not met). The shift of the fitted zero from 1.08 to 1.32 V
-reads +0.03 and -0.21 dB at tt, +0.13 and -0.13 dB at ss and +0.04 and -0.40 dB at ff, at -20 and
-85 C. Design runs on the schematic at mid codes, which stood here before this record, had put the
-same twelve extremes within -1.31 to +1.05 dB with the fitted line's offset at 27 C added
+The same record on the cells of 961fe01, with the trim aimed at -80 dBFS, had found codes 16, 12
+and 15 for the intercept and put the twelve extremes within -1.37 to +0.72 dB, closest at tt,
+1.08 V and -20 C. Design runs on the schematic at mid codes, which stood here before either
+record, had put them within -1.31 to +1.05 dB with the fitted line's offset at 27 C added
 (doc/notes/intercept_supply.rst).
 
 Findings

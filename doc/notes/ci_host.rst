@@ -20,10 +20,11 @@ Causes found, each a way in which two hosts can part:
   run whose tight setting also stalls failed the bench. Small changes to the deck moved the stall
   from one run to another, so a host whose arithmetic differs in the last bit can meet it at the
   tight setting too.
-- The held intercept at typical, 1.08 V and -20 C read -1.42 dB against -1.5 dB. The trim's
-  intercept code at typical sat on a rounding edge (the wanted tap was 0.49 of a step below mid),
-  and the same cells read -1.09 dB at that condition in an earlier run on another machine, where
-  the code fell the other way.
+- The held intercept at typical, 1.08 V and -20 C read -1.42 dB against -1.5 dB in the clean-clone
+  CI run of 961fe01 (cascade extracted, other blocks schematic). The trim's intercept code at
+  typical sat on a rounding edge there (the wanted tap was 0.49 of a step below mid). The
+  unfinished clean-clone CI run of 80a3be7, on the same cells and another machine, read -1.09 dB
+  at that condition, where the code fell the other way.
 
 Fixes:
 
@@ -33,5 +34,6 @@ Fixes:
   transistor bench and in the enable bench (doc/notes/sim_options.rst).
 - The trim aims the two-point zero 0.3 dB above -80 dBFS (``trim/procedure.py``), since the
   fitted line that the intercept rows judge crosses zero 0.35 to 0.6 dB below the two-point line
-  at 27 C. This centres the held intercepts, and the lowest slow_cold seed of the model's trim
+  at 27 C (drift bench fits at 27 C and the corner's supply in the CI run of 961fe01, cascade
+  extracted, other blocks schematic). This centres the held intercepts, and the lowest slow_cold seed of the model's trim
   still sits a code off the bottom of the taps.

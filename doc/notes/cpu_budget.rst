@@ -286,7 +286,7 @@ The sparse solver
 -----------------
 
 ngspice's KLU solver (``.options klu``) was tried on single runs of the CI run of 961fe01, its
-own decks with that one option added: a sweep level at -30 dBFS took 37.2 s of analysis against
+own decks (cascade extracted, other blocks schematic) with that one option added: a sweep level at -30 dBFS took 37.2 s of analysis against
 46.2 at typical (trap, reltol 3e-4, 20 ns) and read 0.011 mV higher, and 58.2 s against 63.5 at
 slow_cold (gear, reltol 2e-4) with the same reading to the last digit. Most of a run's time is
 the loading of the PSP devices, which KLU does not change, so it would save 8 to 19% of the

@@ -22,7 +22,7 @@ only when the last one stalls too. The channel, sweep, settle, trims and ripple 
 ``stalled_reruns``; the enable bench prints each rerun's name (``_tight``, ``_last``).
 
 The second rung was added for the enable runs. At the hold's release, 3 to 4 us after en, four of
-the twelve runs of a clean-clone CI run stalled at their corner's setting (trap 3e-4 at typical,
+the twelve runs of the clean-clone CI run of 961fe01 (cascade extracted, other blocks schematic) stalled at their corner's setting (trap 3e-4 at typical,
 gear 2e-4 at slow_cold) and passed at the tight setting. The same four decks, run by hand, passed
 at both ``reltol=1e-4 method=trap`` and ``method=gear`` with a 5 ns step. Small changes elsewhere
 in the deck (a capacitor on the hold node, a resistor for the copy's gate switch) moved the stall
